@@ -1,0 +1,44 @@
+# Enable transient figures
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from rfmeasure import MeasurementError, enable  # noqa: E402
+from rfmeasure.post import main, progress, run_folder  # noqa: E402
+from rfmeasure.wrdata import read_table  # noqa: E402
+
+TONE = 4e9
+SOURCE_AMPLITUDE = 0.02
+COLUMNS = {
+    "out": "v(rfout)",
+    "bias": "v(xdut.xcore.g1)",
+    "en": "v(en)",
+    "bias_voltage": "v(ibias)",
+    "supply_current": "i(vsupply)",
+    "bias_current": "i(vibias)",
+}
+
+
+def measure():
+    supply = os.environ.get("SIGNOFF_VDD")
+    if not supply:
+        raise MeasurementError("SIGNOFF_VDD is not set")
+    path = run_folder() / "function.txt"
+    progress(f"reading {path}")
+    table = read_table(path)
+    columns = {key: table.real(name) for key, name in COLUMNS.items()}
+    result = enable.measure(table.real("time"), columns, TONE, SOURCE_AMPLITUDE, float(supply))
+    progress(f"enable rises at {result.rise * 1e9:.2f} ns and falls at {result.fall * 1e9:.2f} ns")
+    return [
+        ("gain_db", result.gain_db),
+        ("settle_ns", result.settle * 1e9),
+        ("power_mw", result.power_w * 1e3),
+        ("off_ua", result.off_current * 1e6),
+    ]
+
+
+if __name__ == "__main__":
+    main(measure)

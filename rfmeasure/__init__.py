@@ -1,0 +1,5 @@
+# RF measurement helpers
+
+
+class MeasurementError(ValueError):
+    """An input that cannot give a trustworthy figure."""

@@ -1,0 +1,108 @@
+# Two-port S-parameter figures
+
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+from rfmeasure import MeasurementError
+from rfmeasure.grid import check_grid, interpolate_at, worst_in_band
+from rfmeasure.wrdata import read_table
+
+REFERENCE_OHM = 50.0
+
+# Vector names of ngspice's .sp analysis, by (output port, input port)
+VECTORS = {(1, 1): "S_1_1", (2, 1): "S_2_1", (1, 2): "S_1_2", (2, 2): "S_2_2"}
+
+
+def two_port(frequency, s11, s21, s12, s22, name=""):
+    frequency = check_grid(frequency, name or "two-port")
+    s = np.empty((frequency.size, 2, 2), dtype=complex)
+    s[:, 0, 0] = s11
+    s[:, 1, 0] = s21
+    s[:, 0, 1] = s12
+    s[:, 1, 1] = s22
+    if not np.all(np.isfinite(s)):
+        raise MeasurementError(f"{name or 'two-port'}: an S-parameter is not finite")
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s,
+                        z0=REFERENCE_OHM, name=name)
+
+
+def read_sparams(path):
+    table = read_table(path)
+    frequency = check_grid(table.real("frequency"), path)
+    columns = {key: table.complex(name) for key, name in VECTORS.items()}
+    return two_port(frequency, columns[1, 1], columns[2, 1], columns[1, 2], columns[2, 2],
+                    name=Path(path).stem)
+
+
+def magnitude_db(network, output_port, input_port):
+    magnitude = np.abs(network.s[:, output_port - 1, input_port - 1])
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(magnitude)
+
+
+# Band figures
+
+def s21_min_db(network, start, stop):
+    return worst_in_band(network.f, magnitude_db(network, 2, 1), start, stop, np.argmin)
+
+
+def s11_max_db(network, start, stop):
+    return worst_in_band(network.f, magnitude_db(network, 1, 1), start, stop, np.argmax)
+
+
+def s12_max_db(network, start, stop):
+    return worst_in_band(network.f, magnitude_db(network, 1, 2), start, stop, np.argmax)
+
+
+def db_at(network, output_port, input_port, frequency):
+    """|S| in dB at one frequency, interpolated on the linear magnitude."""
+    magnitude = np.abs(network.s[:, output_port - 1, input_port - 1])
+    value = interpolate_at(network.f, magnitude, frequency)
+    with np.errstate(divide="ignore"):
+        return float(20 * np.log10(value))
+
+
+# Stability
+
+def rollett_k(network):
+    return network.stability
+
+
+def delta_magnitude(network):
+    # scikit-rf computes this determinant inside Network.stability but does not expose it
+    s = network.s
+    return np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
+
+
+def k_min(network, start, stop):
+    return worst_in_band(network.f, rollett_k(network), start, stop, np.argmin)
+
+
+def delta_max(network, start, stop):
+    return worst_in_band(network.f, delta_magnitude(network), start, stop, np.argmax)
+
+
+# Input resistance
+
+def input_resistance(network):
+    s11 = network.s[:, 0, 0]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return np.real(REFERENCE_OHM * (1 + s11) / (1 - s11))
+
+
+def rezin_at(network, frequencies):
+    """Re{Zin} at each frequency, interpolated linearly between grid points."""
+    resistance = input_resistance(network)
+    values = np.array([interpolate_at(network.f, resistance, at) for at in np.atleast_1d(frequencies)])
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("Re{Zin} is not finite (S11 = 1)")
+    return values
+
+
+def rezin_min(network, start, stop):
+    worst = worst_in_band(network.f, input_resistance(network), start, stop, np.argmin)
+    if not np.isfinite(worst.value):
+        raise MeasurementError("Re{Zin} is not finite (S11 = 1)")
+    return worst

@@ -1,0 +1,296 @@
+# S-parameter figure tests
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rfmeasure import MeasurementError  # noqa: E402
+from rfmeasure import sparams  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+POST = ROOT / "benches" / "sparam_post.py"
+
+BAND = (3.2e9, 4.7e9)
+# Both outer points lie outside BAND and carry values worse than any inside
+GRID = np.array([3.0, 3.2, 3.6, 4.0, 4.4, 4.7, 5.0]) * 1e9
+
+LOCKED_FIGURES = ["s21_min_db", "s11_max_db", "s12_max_db", "k_min", "delta_max", "s21_4ghz_db",
+                  "rezin_3g168_ohm", "rezin_4g_ohm", "rezin_4g752_ohm", "rezin_min_ohm"]
+
+
+def flat(frequency, s11, s21, s12, s22):
+    size = len(frequency)
+    return sparams.two_port(frequency, *(np.broadcast_to(np.asarray(value, dtype=complex), size)
+                                         for value in (s11, s21, s12, s22)))
+
+
+def write_wrdata(path, frequency, s11, s21, s12, s22):
+    """Write the layout that ngspice 45 wrdata gives for the four complex vectors."""
+    names = ["frequency"] + [name for name in ("S_1_1", "S_2_1", "S_1_2", "S_2_2") for _ in range(2)]
+    lines = [" " + " ".join(f"{name:<15}" for name in names)]
+    for index, value in enumerate(frequency):
+        fields = [value]
+        for column in (s11, s21, s12, s22):
+            fields += [np.real(column[index]), np.imag(column[index])]
+        lines.append(" " + " ".join(f"{field: .8e}" for field in fields) + " ")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_ngspice(deck, folder):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def run_post(folder):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def parse_figures(stdout):
+    figures = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+# Known two-ports
+
+def test_matched_pad():
+    print("matched 3 dB pad")
+    # S11 = S22 = 0, S21 = S12 = 1/sqrt(2): delta = -1/2, K = (1 + 1/4) / (2 * 1/2) = 1.25
+    half = 1 / np.sqrt(2)
+    network = flat([3e9, 4e9, 5e9], 0, half, half, 0)
+    assert sparams.s21_min_db(network, *BAND).value == pytest.approx(-3.0103, abs=1e-4)
+    assert sparams.s12_max_db(network, *BAND).value == pytest.approx(-3.0103, abs=1e-4)
+    assert sparams.k_min(network, 3e9, 5e9).value == pytest.approx(1.25, abs=1e-9)
+    assert sparams.delta_max(network, 3e9, 5e9).value == pytest.approx(0.5, abs=1e-9)
+    assert sparams.rezin_at(network, [3e9, 4e9])[1] == pytest.approx(50, abs=1e-9)
+
+
+def test_potentially_unstable():
+    print("potentially unstable two-port")
+    # S11 = S22 = 0.5, S21 = 4, S12 = 0.2: delta = 0.25 - 0.8 = -0.55,
+    # K = (1 - 0.25 - 0.25 + 0.3025) / (2 * 0.8) = 0.8025 / 1.6 = 0.5015625
+    network = flat([3e9, 4e9, 5e9], 0.5, 4, 0.2, 0.5)
+    assert sparams.k_min(network, 3e9, 5e9).value == pytest.approx(0.5015625, abs=1e-9)
+    assert sparams.delta_max(network, 3e9, 5e9).value == pytest.approx(0.55, abs=1e-9)
+
+
+def test_k_above_one_with_delta_above_one():
+    print("K > 1 with |delta| > 1")
+    # S11 = S22 = 0.5j, S21 = 4, S12 = 0.2: delta = (0.5j)^2 - 0.8 = -1.05,
+    # K = (1 - 0.25 - 0.25 + 1.1025) / 1.6 = 1.0015625. Taking S11 * conj(S22)
+    # instead would give delta = -0.55 and K = 0.5015625.
+    network = flat([3e9, 4e9, 5e9], 0.5j, 4, 0.2, 0.5j)
+    assert sparams.k_min(network, 3e9, 5e9).value == pytest.approx(1.0015625, abs=1e-9)
+    assert sparams.delta_max(network, 3e9, 5e9).value == pytest.approx(1.05, abs=1e-9)
+
+
+def test_input_resistance():
+    print("Re{Zin} from S11")
+    # 50 (1 + 0.5j) / (1 - 0.5j) = 30 + 40j, 50 (4/3) / (2/3) = 100, 50 (2/3) / (4/3) = 25
+    network = sparams.two_port([3e9, 4e9, 5e9], [0.5j, 1 / 3, -1 / 3], [0.1] * 3, [0.01] * 3, [0] * 3)
+    assert sparams.rezin_at(network, [3e9, 4e9, 5e9]) == pytest.approx([30, 100, 25], abs=1e-9)
+    # Halfway between 100 and 25 ohm on a linear interpolation
+    assert sparams.rezin_at(network, 4.5e9)[0] == pytest.approx(62.5, abs=1e-9)
+    assert sparams.rezin_min(network, 3e9, 5e9) == (pytest.approx(25, abs=1e-9), 5e9)
+
+
+def test_value_at_one_frequency():
+    print("|S21| between grid points")
+    # |S21| of 1 and 3 at 3 and 5 GHz gives 2 at 4 GHz on the linear
+    # magnitude, 6.0206 dB (interpolating in dB would give 4.77 dB)
+    network = sparams.two_port([3e9, 5e9], [0, 0], [1, -3], [0.1, 0.1], [0, 0])
+    assert sparams.db_at(network, 2, 1, 4e9) == pytest.approx(6.0206, abs=1e-4)
+    assert sparams.db_at(network, 2, 1, 5e9) == pytest.approx(9.5424, abs=1e-4)
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        sparams.db_at(network, 2, 1, 5.5e9)
+
+
+# Worst point at either end of a band
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_s21_min_at_either_end(end):
+    print(f"S21 minimum at the {end} end")
+    inside = [2, 3, 4, 5, 6] if end == "low" else [6, 5, 4, 3, 2]
+    network = flat(GRID, 0, [0.1] + inside + [0.1], 0.01, 0)
+    worst = sparams.s21_min_db(network, *BAND)
+    assert worst.value == pytest.approx(6.0206, abs=1e-4)
+    assert worst.frequency == (3.2e9 if end == "low" else 4.7e9)
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_s11_and_s12_max_at_either_end(end):
+    print(f"S11 and S12 maxima at the {end} end")
+    inside = [0.5, 0.4, 0.3, 0.2, 0.1] if end == "low" else [0.1, 0.2, 0.3, 0.4, 0.5]
+    column = [0.9] + inside + [0.9]
+    network = flat(GRID, column, 2, column, 0)
+    for worst in (sparams.s11_max_db(network, *BAND), sparams.s12_max_db(network, *BAND)):
+        assert worst.value == pytest.approx(-6.0206, abs=1e-4)
+        assert worst.frequency == (3.2e9 if end == "low" else 4.7e9)
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_stability_worst_at_either_end(end):
+    print(f"K minimum and |delta| maximum at the {end} end")
+    # S11 = S22 = 0, S12 = 0.1: |delta| = 0.1 |S21| and K = (1 + x^2) / (2x)
+    # with x = 0.1 |S21|, so |S21| = 5 gives |delta| = 0.5 and K = 1.25.
+    # Outside the band |S21| = 9 would give |delta| = 0.9 and K = 1.0056.
+    inside = [5, 4, 3, 2, 1] if end == "low" else [1, 2, 3, 4, 5]
+    network = flat(GRID, 0, [9] + inside + [9], 0.1, 0)
+    expected_frequency = 3.2e9 if end == "low" else 4.7e9
+    assert sparams.k_min(network, *BAND) == (pytest.approx(1.25, abs=1e-9), expected_frequency)
+    assert sparams.delta_max(network, *BAND) == (pytest.approx(0.5, abs=1e-9), expected_frequency)
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_rezin_min_at_either_end(end):
+    print(f"Re{{Zin}} minimum at the {end} end")
+    # Real S11 = r gives 50 (1 + r) / (1 - r): 50 ohm at r = 0, 16.7 ohm outside at r = -0.5
+    inside = [0, 0.2, 0.4, 0.5, 0.6] if end == "low" else [0.6, 0.5, 0.4, 0.2, 0]
+    network = flat(GRID, [-0.5] + inside + [-0.5], 2, 0.01, 0)
+    worst = sparams.rezin_min(network, *BAND)
+    assert worst.value == pytest.approx(50, abs=1e-9)
+    assert worst.frequency == (3.2e9 if end == "low" else 4.7e9)
+
+
+# Files
+
+def test_read_wrdata_layout(tmp_path):
+    print("typed-in wrdata file")
+    frequency = np.array([1e9, 2e9, 3e9])
+    s11 = np.array([0.1 + 0.2j, 0.3 - 0.1j, -0.2 + 0.05j])
+    s21 = np.array([4 - 1j, 3 - 2j, 1 - 3j])
+    s12 = np.array([0.01j, 0.02 + 0.01j, 0.03])
+    s22 = np.array([-0.4 + 0j, -0.3 + 0.1j, -0.1 + 0.2j])
+    path = tmp_path / "sparam.txt"
+    write_wrdata(path, frequency, s11, s21, s12, s22)
+    network = sparams.read_sparams(path)
+    assert network.f == pytest.approx(frequency)
+    assert network.s[:, 0, 0] == pytest.approx(s11)
+    assert network.s[:, 1, 0] == pytest.approx(s21)
+    assert network.s[:, 0, 1] == pytest.approx(s12)
+    assert network.s[:, 1, 1] == pytest.approx(s22)
+
+
+def test_read_without_single_scale(tmp_path):
+    print("wrdata file with the scale before every vector")
+    path = tmp_path / "sparam.txt"
+    path.write_text(
+        " frequency       S_1_1           S_1_1           frequency       S_2_1           S_2_1           "
+        "frequency       S_1_2           S_1_2           frequency       S_2_2           S_2_2\n"
+        " 1.0e9 0.1 0.2 1.0e9 2.0 -1.0 1.0e9 0.01 0.0 1.0e9 0.3 0.0\n"
+        " 2.0e9 0.2 0.1 2.0e9 1.5 -1.5 2.0e9 0.02 0.0 2.0e9 0.2 0.1\n")
+    network = sparams.read_sparams(path)
+    assert network.s[:, 1, 0] == pytest.approx([2 - 1j, 1.5 - 1.5j])
+
+
+def test_ngspice_pad(tmp_path):
+    print("ngspice .sp of a matched 3 dB pad")
+    run_ngspice(CASES / "sparam_pad.sp", tmp_path)
+    network = sparams.read_sparams(tmp_path / "sparam.txt")
+    assert sparams.s21_min_db(network, *BAND).value == pytest.approx(-3.0103, abs=1e-3)
+    assert sparams.s11_max_db(network, *BAND).value < -60
+    assert sparams.k_min(network, 0.1e9, 12e9).value == pytest.approx(1.25, abs=1e-4)
+    assert sparams.delta_max(network, 0.1e9, 12e9).value == pytest.approx(0.5, abs=1e-4)
+    assert sparams.rezin_min(network, 0.1e9, 12e9).value == pytest.approx(50, abs=1e-3)
+
+    print("sparam_post.py on the pad")
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert list(figures) == LOCKED_FIGURES
+    assert figures["s21_min_db"] == pytest.approx(-3.0103, abs=1e-3)
+    assert figures["s21_4ghz_db"] == pytest.approx(-3.0103, abs=1e-3)
+    assert figures["k_min"] == pytest.approx(1.25, abs=1e-4)
+    assert figures["delta_max"] == pytest.approx(0.5, abs=1e-4)
+    for name in ("rezin_3g168_ohm", "rezin_4g_ohm", "rezin_4g752_ohm", "rezin_min_ohm"):
+        assert figures[name] == pytest.approx(50, abs=1e-3)
+
+
+# Missing or garbled input
+
+GOOD_HEADER = " frequency S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2\n"
+GOOD_ROW = " 1.0e9 0.1 0.0 2.0 0.0 0.01 0.0 0.1 0.0\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("\n  \n", "empty"),
+    (GOOD_HEADER, "no data rows"),
+    (GOOD_ROW, "no header"),
+    (" frequency S_1_1 S_1_1 S_2_1 S_2_1 S_2_2 S_2_2\n 1.0e9 0.1 0.0 2.0 0.0 0.1 0.0\n", "no column S_1_2"),
+    (" frequency S_1_1 S_1_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2\n 1.0e9 0.1 0.0 2.0 0.01 0.0 0.1 0.0\n",
+     "two adjacent columns"),
+    (GOOD_HEADER + " 1.0e9 0.1 0.0 nan 0.0 0.01 0.0 0.1 0.0\n", "S_2_1 is nan"),
+    (GOOD_HEADER + " 1.0e9 0.1 0.0 2.0 0.0 0.01 0.0 0.1\n", "8 fields"),
+    (GOOD_HEADER + " 1.0e9 0.1 0.0 2.0 0.0 0.01 0.0 0.1 x\n", "not a number"),
+    (GOOD_HEADER + GOOD_ROW + GOOD_ROW, "does not rise"),
+])
+def test_garbled_file(tmp_path, text, message):
+    print(f"garbled file: {message}")
+    path = tmp_path / "sparam.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        sparams.read_sparams(path)
+
+
+def test_missing_file(tmp_path):
+    print("missing file")
+    with pytest.raises(MeasurementError, match="not found"):
+        sparams.read_sparams(tmp_path / "sparam.txt")
+
+
+def test_band_without_points():
+    print("band between grid points")
+    network = flat([3e9, 5e9], 0, 0.5, 0.01, 0)
+    with pytest.raises(MeasurementError, match="no frequency point"):
+        sparams.s21_min_db(network, 3.2e9, 4.7e9)
+
+
+def test_band_beyond_sweep():
+    print("band wider than the sweep")
+    network = flat([1e9, 2e9, 3e9], 0, 0.5, 0.01, 0)
+    with pytest.raises(MeasurementError, match="does not cover"):
+        sparams.k_min(network, 0.1e9, 12e9)
+
+
+def test_post_without_file(tmp_path):
+    print("sparam_post.py with no sparam.txt")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "not found" in result.stderr
+    assert result.stdout == ""
+
+
+def test_post_without_run_folder():
+    print("sparam_post.py with SIGNOFF_DIR unset")
+    result = run_post(None)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_post_with_short_sweep(tmp_path):
+    print("sparam_post.py on a sweep that misses the stability band")
+    frequency = np.linspace(3e9, 5e9, 5)
+    column = np.full(5, 0.1 + 0j)
+    write_wrdata(tmp_path / "sparam.txt", frequency, column, column * 30, column / 10, column)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "does not cover" in result.stderr
+    assert result.stdout == ""

@@ -1,0 +1,53 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Common-source input stage} -40 -220 0 0 0.4 0.4 {}
+T {57.6 x 57.6 um, 5.0 pF
+DC block, ten times Ct} -60 -100 0 0 0.25 0.25 {}
+T {7.35 x 7.35 um, 0.09 pF
+trims Ct = Cgs1 + Cex
+for Re(Zin) = gm1 Ls / Ct
+and an input loop Q near 0.8} 240 140 0 0 0.25 0.25 {}
+T {82 fingers of 2.8 um
+gm1 about 70 mS at 6.6 mA
+Cgs1 gives most of Ct} 440 40 0 0 0.25 0.25 {}
+N -40 0 110 0 {lab=gate}
+N 170 0 300 0 {lab=g1}
+N 300 0 380 0 {lab=g1}
+N 300 -80 300 0 {lab=g1}
+N 300 0 300 30 {lab=g1}
+N 300 90 300 120 {lab=source}
+N 300 120 420 120 {lab=source}
+N 420 30 420 120 {lab=source}
+N 420 120 680 120 {lab=source}
+N 420 -30 420 -80 {lab=drain1}
+N 420 -80 680 -80 {lab=drain1}
+N 420 0 680 0 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M1
+l=0.13u
+w=229.6u
+ng=82
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 140 0 3 0 {name=Cin
+model=cap_cmim
+w=57.6e-6
+l=57.6e-6
+m=1
+spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 60 0 0 {name=Cex
+model=cap_cmim
+w=7.35e-6
+l=7.35e-6
+m=1
+spiceprefix=X}
+C {ipin.sym} -40 0 0 0 {name=p1 lab=gate}
+C {iopin.sym} 300 -80 0 1 {name=p2 lab=g1}
+C {iopin.sym} 680 120 0 0 {name=p3 lab=source}
+C {iopin.sym} 680 -80 0 0 {name=p4 lab=drain1}
+C {iopin.sym} 680 0 0 0 {name=p5 lab=vss}

@@ -1,0 +1,83 @@
+# masthead-lna
+
+masthead-lna is a 1.2 V low-noise amplifier macro for the mandatory UWB band (3168 to
+4752 MHz) on IHP SG13G2. It is a single cascode with inductive source degeneration and an
+interstage matching inductor between the common-source and common-gate devices. It takes
+a 50 ohm antenna port and drives the mixer (50 ohm in parallel with 150 fF). Its bias
+comes from the chip's 100 uA reference through a replica mirror, and the en pin powers it
+down. No bias trim is applied.
+
+```
+                                          vdd --+-------------+---- Cdec
+                                                Lout        Rdamp
+                                                +------+------+
+rfin -- Lg -- gate --| Cin |-- g1 --+           drain2 --| Cout |-- rfout
+                                    |            |
+                     Rfeed (rhigh)  M1 - drain1 - Li - source2 - M2 (gate vcas: Rcas, Ccas)
+ibias -- switch (en) -- M3 (vb) ----+   |
+                              Cex g1-source
+                                    source -- Ls -- vss
+```
+
+The core (transistors, resistors and capacitors) is placed between the four coils, which
+are lumped models with a Q of 10 at 4 GHz. Leaf cells are xschem schematics in
+`xschem/`, and the levels above them are SPICE in `netlist/`. The design is described in
+`doc/design.rst`, its review in `doc/design_review.rst` and the failures met on the way in
+`doc/failures.rst`.
+
+## Results
+
+Figures are from the schematic with estimated wire loads, from one whole run of
+`signoff run signoff/lna.toml` (`make check`). The core is not drawn yet, so no figure
+comes from an extracted layout, and the SystemVerilog model does not exist yet.
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| rfin | input | 50 ohm antenna port, no DC on it |
+| rfout | output | to the mixer, DC blocked |
+| en | input | 1.2 V CMOS, high enables |
+| ibias | input | 100 uA sourced by the chip's reference into the macro |
+| vdd | supply | 1.2 V (1.08 to 1.32 V) |
+| vss | supply | ground |
+
+With en low, the series switch opens and the reference delivers no current, so the ibias
+pin rises to the reference's own supply.
+
+## Benches
+
+Every bench is a plain ngspice deck in `benches/`. The supply is fed through 0.5 ohm and
+3 nH of lead, the reference is the output of a 1:1 PMOS mirror on its own 1.2 V, and en
+comes through 1 kohm. The load is 50 ohm in parallel with 150 fF.
+
+| Bench | Analysis | Figures |
+| --- | --- | --- |
+| op | operating point | gm, gm/gds, Cgs, Cgd, Vgs, Vds of M1 and M2 |
+| sparam | .sp, 0.1 to 12 GHz in 4 MHz steps | S21, S11, S12, K, \|delta\|, Re{Zin} |
+| noise | .noise across the band, source at 290 K, noiseless load | NF, share of each contributor group |
+| twotone | transient, two tones at 3.995 and 4.005 GHz | IIP3, IM3 slope |
+| function | transient, en pulse with a -30 dBm tone at 4 GHz | gain, settling, power, disabled current |
+
+The RF figures are computed by the `rfmeasure` package (scikit-rf for K and |delta|), which
+the benches' post scripts call. Its tests are in `tests/`.
+
+## Commands
+
+| Command | What it does |
+| --- | --- |
+| `make` | netlists the leaf cells and runs every bench at the typical corner, ending with a table of the figures |
+| `make check` | the test command: the pytest tests, `signoff run signoff/lna.toml`, then the pending list |
+| `make op` | prints the operating point at the typical corner |
+
+## Tools
+
+The project needs ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
+scikit-rf, NumPy, SciPy and pytest, and `signoff`, the sign-off command installed on the
+machine. `signoff` runs the benches at the typical, slow and fast corners and over
+mismatch, and holds each figure to the locked rows in `signoff/lna.limits.toml`. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
+failed stands in `signoff/pending`, which lists every row not met and every part of the
+specification not built yet. `.ci/run` installs the Python packages and runs `make check`.

@@ -13,7 +13,7 @@ TONE_LOW = 3.995e9
 TONE_HIGH = 4.005e9
 
 # Available power per tone from the 50 ohm source, and the file each run writes
-LEVELS_DBM = {-30.0: "twotone_-30.txt", -25.0: "twotone_-25.txt"}
+LEVELS_DBM = {-35.0: "twotone_-35.txt", -30.0: "twotone_-30.txt"}
 
 # IIP3 is extrapolated from a slope of 3, so a measured slope further off
 # means the levels are outside the weakly nonlinear range.
@@ -31,8 +31,8 @@ def measure():
         result = linearity.two_tone(values, step, TONE_LOW, TONE_HIGH, pin_dbm)
         progress(f"window of {result.samples} samples, tones at {result.fundamental_dbv[0]:.2f} and "
                  f"{result.fundamental_dbv[1]:.2f} dBV, IM3 at {result.im3_dbv[0]:.2f} and "
-                 f"{result.im3_dbv[1]:.2f} dBV, IIP3 {result.iip3_lower_dbm:.2f} and "
-                 f"{result.iip3_upper_dbm:.2f} dBm")
+                 f"{result.im3_dbv[1]:.2f} dBV over a floor of {result.floor_dbv:.1f} dBV, "
+                 f"IIP3 {result.iip3_lower_dbm:.2f} and {result.iip3_upper_dbm:.2f} dBm")
         results.append(result)
 
     # Check the IM3 slope between the levels

@@ -24,8 +24,8 @@ wire loads, from ``signoff run signoff/lna.toml`` unless a bench is named.
      - serious
      - The Miller term enters the Re{Zin}, resonance and Q equations (doc/design.rst).
        Li is 0.9 nH and resonates with the M2 side of the interstage near 11 GHz, well
-       above the band. Re{Zin} is 43 to 51 ohm in the band and its least value from
-       0.1 to 12 GHz is 25 ohm (ff_cold), never negative.
+       above the band. Re{Zin} is 43 to 51 ohm at the band edges and centre over the corners,
+       and its least value from 0.1 to 12 GHz is 25 ohm (ff_cold), never negative.
      - s11 and k rows at every corner; the sparam bench prints rezin_3g168_ohm,
        rezin_4g_ohm, rezin_4g752_ohm and rezin_min_ohm
    * - 2
@@ -87,9 +87,9 @@ wire loads, from ``signoff run signoff/lna.toml`` unless a bench is named.
        rule for the core.
      - k row at ff_cold (K at least 2.0); layout_core (pending)
    * - 10
-     - Every bench drove vdd from an ideal source and no block bypassed vdd, so 3 nH of
-       supply lead would have added to Lout and cost about 1.7 dB of S21 at ss_hot
-       without any row noticing.
+     - Every bench drove vdd from an ideal source and no block bypassed vdd. With 3 nH of
+       supply lead in series with Lout, the case estimated 1.7 dB less S21 at ss_hot,
+       which no row would have seen.
      - serious
      - lna_cg holds a 20 pF cap_cmim bypass from vdd to vss beside the Lout and Rdamp
        return, and every bench feeds vdd through 0.5 ohm and 3 nH (benches/supply.spice).

@@ -42,8 +42,16 @@ Two-tone record too short
 -------------------------
 
 The two-tone bench first settled for 40 ns with a 10 ps step. Its IM3 products stood only
-17 dB above the spectrum floor, and the post script rejected the record. The bench was
-given a longer settling time and a finer step.
+17 dB above the spectrum floor, and the post script rejected the record. The internal step
+is now 2.5 ps against the 10 ps output step, because ``linearize`` flattened the tones by
+0.35 dB when the two were equal, and the record settles for 150 ns before its 200 ns
+window.
+
+The levels also moved from -30 and -25 dBm per tone to -35 and -30 dBm. Once the current
+was raised, the IM3 slope between -30 and -25 dBm read 3.5 at tt and 3.8 at ff_cold, so
+the upper level was past the weakly nonlinear range and the post script's slope check
+(3 within 0.5) failed. At -40 dBm the IM3 product moved by 1 dB between a 2.5 ps and a
+1.25 ps step, so that level was too close to the floor.
 
 Bias feed resistance
 --------------------

@@ -33,12 +33,11 @@ def uniform_step(time):
     return step
 
 
-def edges(time, enable):
-    """Times where the enable crosses half its high level, rising then falling."""
-    threshold = 0.5 * float(np.max(enable))
-    if threshold <= 0:
-        raise MeasurementError("the enable never rises")
-    high = enable > threshold
+def edges(time, enable, supply):
+    """Times where the enable crosses half the supply, rising then falling."""
+    if float(np.max(enable)) < 0.9 * supply:
+        raise MeasurementError(f"the enable never reaches 90 % of the {supply:g} V supply")
+    high = enable > 0.5 * supply
     rising = np.flatnonzero(~high[:-1] & high[1:])
     falling = np.flatnonzero(high[:-1] & ~high[1:])
     if high[0] or rising.size != 1 or falling.size != 1 or falling[0] < rising[0]:
@@ -63,7 +62,7 @@ def period_average(values, samples):
 def measure(time, columns, tone, source_amplitude, supply):
     """Gain, settling, power and off current of one enable pulse."""
     step = uniform_step(time)
-    rise, fall = edges(time, columns["en"])
+    rise, fall = edges(time, columns["en"], supply)
     period = round(1 / (tone * step))
     if abs(period * step * tone - 1) > 1e-6:
         raise MeasurementError(f"the step {step:g} s does not divide the tone's period")
@@ -82,7 +81,10 @@ def measure(time, columns, tone, source_amplitude, supply):
     # Bias settling, the gate averaged over one period of the tone
     averaged = period_average(columns["bias"], period)
     centre = time[: len(averaged)] + 0.5 * (period - 1) * step
-    before = float(np.mean(columns["bias"][time < rise][-period:]))
+    ahead = columns["bias"][time < rise]
+    if ahead.size < period:
+        raise MeasurementError("the run holds less than one period of the tone before the enable rises")
+    before = float(np.mean(ahead[-period:]))
     final = float(np.mean(columns["bias"][window]))
     band = SETTLE_SHARE * abs(final - before)
     if band == 0:
@@ -92,6 +94,13 @@ def measure(time, columns, tone, source_amplitude, supply):
     settle = (centre[outside[-1]] - rise) if outside.size else 0.0
     if outside.size and centre[outside[-1]] >= time[start]:
         raise MeasurementError("the bias is still moving in the settled window")
+
+    # Reject a slow creep across the settled window
+    first = float(np.mean(columns["bias"][start:start + period]))
+    last = float(np.mean(columns["bias"][stop - period:stop]))
+    if abs(last - first) > 0.1 * band:
+        raise MeasurementError(
+            f"the bias is still moving in the settled window ({1e3 * (last - first):.3g} mV across it)")
 
     # Power from the supply and the reference
     drawn = -columns["supply_current"]

@@ -2,13 +2,13 @@
 
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 from scipy.constants import Boltzmann
 
 from rfmeasure import MeasurementError
 from rfmeasure.grid import check_grid, interpolate_at, worst_in_band
-from rfmeasure.wrdata import read_table
 
 REFERENCE_KELVIN = 290.0
 SOURCE_OHM = 50.0
@@ -17,6 +17,7 @@ SOURCE_OHM = 50.0
 COMPLETENESS_TOLERANCE = 1e-3
 
 OUTPUT_PREFIX = "onoise_"
+NOISE_PLOT = "Noise Spectral Density Curves"
 
 
 @dataclass
@@ -28,34 +29,130 @@ class NoiseRecord:
     devices: dict = field(default_factory=dict)
 
 
+def read_raw(path):
+    """Plot name, variable names and values (points by variables) of an
+    ASCII raw file that holds one real plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    lines = path.read_text().split("\n")
+    if not any(line.strip() for line in lines):
+        raise MeasurementError(f"{path}: file is empty")
+
+    # Read the header
+    header = {}
+    number = 0
+    while number < len(lines) and lines[number].strip() != "Variables:":
+        key, colon, value = lines[number].partition(":")
+        if colon:
+            header[key.strip()] = value.strip()
+        elif lines[number].strip():
+            raise MeasurementError(f"{path}:{number + 1}: not a header line: {lines[number].strip()}")
+        number += 1
+    if number == len(lines):
+        raise MeasurementError(f"{path}: no Variables section, so this is not an ngspice raw file")
+    for key in ("Plotname", "Flags", "No. Variables", "No. Points"):
+        if key not in header:
+            raise MeasurementError(f"{path}: header has no {key} line")
+    if header["Flags"].split() != ["real"]:
+        raise MeasurementError(f"{path}: flags are {header['Flags']}, but a real plot is expected")
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except ValueError:
+        raise MeasurementError(f"{path}: variable or point count is not a whole number") from None
+    if count < 1 or points < 1:
+        raise MeasurementError(f"{path}: {count} variables and {points} points")
+
+    # Read the names, which are tab-separated and may hold spaces
+    names = []
+    for index in range(count):
+        number += 1
+        fields = lines[number].split("\t") if number < len(lines) else []
+        if len(fields) < 4 or fields[0].strip() or fields[1] != str(index) or not fields[2]:
+            raise MeasurementError(f"{path}:{number + 1}: expected variable {index} as tab, index, tab, name, "
+                                   f"tab, type")
+        names.append(fields[2])
+    number += 1
+    if number < len(lines) and lines[number].strip() == "Binary:":
+        raise MeasurementError(f"{path}: binary raw file (set filetype=ascii before write)")
+    if number >= len(lines) or lines[number].strip() != "Values:":
+        raise MeasurementError(f"{path}:{number + 1}: expected Values: after {count} variables")
+
+    # Read the values, each point starting with its index
+    tokens = [(row + 1, line.split()) for row, line in enumerate(lines[number + 1:], start=number + 1)]
+    tokens = [(row, fields) for row, fields in tokens if fields]
+    if len(tokens) != count * points:
+        raise MeasurementError(f"{path}: {len(tokens)} value lines, but {points} points of {count} "
+                               f"variables need {count * points}")
+    values = np.empty((points, count))
+    for position, (row, fields) in enumerate(tokens):
+        point, variable = divmod(position, count)
+        expected = 2 if variable == 0 else 1
+        if len(fields) != expected or (variable == 0 and fields[0] != str(point)):
+            raise MeasurementError(f"{path}:{row}: expected {'the point index and ' if variable == 0 else ''}"
+                                   f"one value of {names[variable]} at point {point}")
+        try:
+            value = float(fields[-1])
+        except ValueError:
+            raise MeasurementError(f"{path}:{row}: {fields[-1]} is not a number") from None
+        if not np.isfinite(value):
+            raise MeasurementError(f"{path}:{row}: {names[variable]} is {value} at point {point}")
+        values[point, variable] = value
+    return header["Plotname"], names, values
+
+
 def _device_totals(names):
-    # ngspice names a device's total onoise_<device> and its parts
-    # onoise_<device>_<part>, so a column is a part when another column's
-    # name followed by an underscore starts it.
-    return [name for name in names
-            if not any(name.startswith(other + "_") for other in names if other != name)]
+    # ngspice names a device's total onoise_<device> and each of its parts
+    # onoise_<device>_<part>. A part name never holds a dot, so a flattened
+    # device name that extends another device's name is kept as a device.
+    known = set(names)
+
+    def is_part(name):
+        return any(name[:cut] in known and "." not in name[cut + 1:]
+                   for cut in range(len(name)) if name[cut] == "_")
+    return [name for name in names if not is_part(name)]
 
 
 def read_noise(path):
-    table = read_table(path)
-    frequency = check_grid(table.real("frequency"), path)
-    record = NoiseRecord(frequency=frequency, input_density=table.real("inoise_spectrum"))
-    if table.has("onoise_spectrum"):
-        record.output_density = table.real("onoise_spectrum")
+    """NoiseRecord from an ASCII raw file of the noise1 plot with per-device spectra."""
+    plot, names, values = read_raw(path)
+    if plot != NOISE_PLOT:
+        raise MeasurementError(f"{path}: plot is {plot}, not {NOISE_PLOT} (write from noise1)")
+    if names[0].lower() != "frequency":
+        raise MeasurementError(f"{path}: the first variable is {names[0]}, not frequency")
 
-    # Collect the device columns
-    devices = []
-    for name in dict.fromkeys(column.lower() for column in table.names):
-        if name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
-            continue
-        if not name.startswith(OUTPUT_PREFIX):
-            raise MeasurementError(f"{path}: unexpected column {name}")
-        devices.append(name[len(OUTPUT_PREFIX):])
-    record.devices = {name: table.real(OUTPUT_PREFIX + name) for name in _device_totals(devices)}
+    # Group the columns by name, since ngspice repeats some part names
+    columns = {}
+    for index, name in enumerate(names):
+        columns.setdefault(name.lower(), []).append(index)
+    for required in ("inoise_spectrum", "onoise_spectrum"):
+        if required not in columns:
+            raise MeasurementError(f"{path}: no variable {required}")
+    unexpected = [name for name in columns
+                  if name not in ("frequency", "inoise_spectrum") and not name.startswith(OUTPUT_PREFIX)]
+    if unexpected:
+        raise MeasurementError(f"{path}: unexpected variable {unexpected[0]}")
+
+    def column(name):
+        found = columns[name]
+        if any(not np.array_equal(values[:, index], values[:, found[0]]) for index in found[1:]):
+            raise MeasurementError(f"{path}: {name} appears more than once with different values")
+        return values[:, found[0]].copy()
+
+    frequency = check_grid(column("frequency"), path)
+    record = NoiseRecord(frequency=frequency, input_density=column("inoise_spectrum"),
+                         output_density=column("onoise_spectrum"))
+
+    # Keep the device totals
+    devices = [name[len(OUTPUT_PREFIX):] for name in columns
+               if name.startswith(OUTPUT_PREFIX) and name != "onoise_spectrum"]
+    record.devices = {name: column(OUTPUT_PREFIX + name) for name in _device_totals(devices)}
 
     # Reject negative densities
-    for name, values in [("inoise_spectrum", record.input_density), *record.devices.items()]:
-        if np.any(values < 0):
+    for name, density in [("inoise_spectrum", record.input_density), ("onoise_spectrum", record.output_density),
+                          *record.devices.items()]:
+        if np.any(density < 0):
             raise MeasurementError(f"{path}: {name} holds a negative density")
     return record
 

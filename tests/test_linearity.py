@@ -1,7 +1,9 @@
 # Two-tone IIP3 tests
 
+import importlib.util
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -18,6 +20,7 @@ from rfmeasure import linearity  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 POST = ROOT / "benches" / "twotone_post.py"
+DECK = ROOT / "benches" / "twotone.sp"
 
 TONE_LOW = 3.995e9
 TONE_HIGH = 4.005e9
@@ -146,8 +149,28 @@ def test_ngspice_cubic(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert list(figures) == ["iip3_dbm", "im3_slope"]
     # The linearize step limits the agreement to about 0.01 dB
-    assert float(figures["iip3_dbm"]) == pytest.approx(closed_form_iip3(10, -400, -30), abs=0.02)
+    assert closed_form_iip3(10, -400, -35) == pytest.approx(-4.7836, abs=1e-4)
+    assert float(figures["iip3_dbm"]) == pytest.approx(closed_form_iip3(10, -400, -35), abs=0.02)
     assert float(figures["im3_slope"]) == pytest.approx(3.0, abs=0.01)
+
+
+def test_deck_levels_match_post():
+    print("levels written by twotone.sp against those twotone_post.py reads")
+    location = importlib.util.spec_from_file_location("twotone_post", POST)
+    post = importlib.util.module_from_spec(location)
+    location.loader.exec_module(post)
+
+    # Follow pin through the deck and note it at each wrdata
+    written = {}
+    level = None
+    for line in DECK.read_text().splitlines():
+        found = re.match(r"\s*(?:\.param|alterparam)\s+pin\s*=\s*(\S+)", line, re.IGNORECASE)
+        if found:
+            level = float(found.group(1))
+        found = re.match(r"\s*wrdata\s+(\S+)", line, re.IGNORECASE)
+        if found:
+            written[level] = found.group(1)
+    assert written == post.LEVELS_DBM
 
 
 # Missing or garbled input
@@ -212,17 +235,17 @@ def test_garbled_waveform(tmp_path, text, message):
 
 def test_post_missing_level(tmp_path):
     print("twotone_post.py with one level missing")
-    time, values = cubic_output(10, -400, tone_amplitude(-30))
-    write_waveform(tmp_path / "twotone_-30.txt", time, values)
+    time, values = cubic_output(10, -400, tone_amplitude(-35))
+    write_waveform(tmp_path / "twotone_-35.txt", time, values)
     result = run_post(tmp_path)
     assert result.returncode != 0
-    assert "twotone_-25.txt: file not found" in result.stderr
+    assert "twotone_-30.txt: file not found" in result.stderr
     assert result.stdout == ""
 
 
 def test_post_bad_slope(tmp_path):
     print("twotone_post.py with a slope far from 3")
-    for pin_dbm, name in ((-30, "twotone_-30.txt"), (-25, "twotone_-25.txt")):
+    for pin_dbm, name in ((-35, "twotone_-35.txt"), (-30, "twotone_-30.txt")):
         time, values = cubic_output(10, -400, tone_amplitude(pin_dbm), a5=4e6)
         write_waveform(tmp_path / name, time, values)
     result = run_post(tmp_path)

@@ -34,12 +34,14 @@ def run_ngspice(deck, folder):
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-def load_post(monkeypatch, folder, groups):
+def load_post(monkeypatch, folder=None, groups=None):
     location = importlib.util.spec_from_file_location("noise_post", POST)
     module = importlib.util.module_from_spec(location)
     location.loader.exec_module(module)
-    monkeypatch.setattr(module, "GROUPS", groups)
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    if groups is not None:
+        monkeypatch.setattr(module, "GROUPS", groups)
+    if folder is not None:
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     return module
 
 
@@ -49,10 +51,25 @@ def run_post(folder):
                           capture_output=True, text=True, timeout=120)
 
 
-def write_table(path, names, rows):
-    lines = [" " + " ".join(f"{name:<15}" for name in names)]
-    lines += [" " + " ".join(f"{value: .8e}" for value in row) + " " for row in rows]
+def write_raw(path, names, rows):
+    """Write the ASCII raw layout that ngspice 45 gives for one plot."""
+    lines = ["Title: test", "Date: today", f"Plotname: {noise.NOISE_PLOT}", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        lines.append(f" {point}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+        lines.append("")
     path.write_text("\n".join(lines) + "\n")
+
+
+def run_pad(folder, celsius):
+    # Put .temp after the title line, as signoff does
+    deck = (CASES / "nf_pad.sp").read_text().split("\n")
+    (folder / "nf_pad.sp").write_text("\n".join([deck[0], f".temp {celsius}", *deck[1:]]))
+    run_ngspice(folder / "nf_pad.sp", folder)
+    return noise.read_noise(folder / "noise.raw")
 
 
 def pad_figure_db(kelvin):
@@ -142,23 +159,98 @@ def test_device_missing_from_total():
 
 def test_parts_are_not_devices(tmp_path):
     print("device totals among their parts")
-    path = tmp_path / "noise.txt"
-    names = ["frequency", "inoise_spectrum", "onoise_spectrum", "onoise_rs", "onoise_rs_thermal",
-             "onoise_rs_1overf", "onoise_r.xdut.rfeed", "onoise_r.xdut.rfeed_thermal",
-             "onoise_n.xdut.xcs.xm1.nsg13_lv_nmos", "onoise_n.xdut.xcs.xm1.nsg13_lv_nmos_idid"]
-    write_table(path, names, [[4e9, 2e-9, 3e-9, 1e-9, 1e-9, 0, 2e-9, 2e-9, 2e-9, 1.9e-9]])
+    path = tmp_path / "noise.raw"
+    names = ["frequency", "inoise_spectrum", "onoise_n.xdut.xcs.xm1.nsg13_lv_nmos",
+             "onoise_n.xdut.xcs.xm1.nsg13_lv_nmos_flicker", "onoise_n.xdut.xcs.xm1.nsg13_lv_nmos_flicker",
+             "onoise_n.xdut.xcs.xm1.nsg13_lv_nmos_idid", "onoise_n.xdut.xrfeed.nr1",
+             "onoise_n.xdut.xrfeed.nr1_body thermal noise", "onoise_n.xdut.xrfeed.nr1_end 1 parasitic shot noise",
+             "onoise_rs", "onoise_rs_1overf", "onoise_rs_thermal", "onoise_spectrum"]
+    write_raw(path, names, [[4e9, 2e-9, 2e-9, 0, 0, 1.9e-9, 2e-9, 2e-9, 0, 1e-9, 0, 1e-9, 3e-9]])
     record = noise.read_noise(path)
-    assert sorted(record.devices) == ["n.xdut.xcs.xm1.nsg13_lv_nmos", "r.xdut.rfeed", "rs"]
-    assert record.devices["r.xdut.rfeed"] == pytest.approx([2e-9])
+    assert sorted(record.devices) == ["n.xdut.xcs.xm1.nsg13_lv_nmos", "n.xdut.xrfeed.nr1", "rs"]
+    assert record.devices["n.xdut.xrfeed.nr1"] == pytest.approx([2e-9])
+    assert record.output_density == pytest.approx([3e-9])
+
+
+def test_flat_name_that_extends_another(tmp_path):
+    print("flattened device whose name extends another device's name")
+    # xcs_xm1 lies below xcs, so it is a device of its own and not a part of r.xdut.xcs
+    path = tmp_path / "noise.raw"
+    names = ["frequency", "inoise_spectrum", "onoise_r.xdut.xcs", "onoise_r.xdut.xcs_thermal",
+             "onoise_r.xdut.xcs_xm1.r1", "onoise_r.xdut.xcs_xm1.r1_thermal", "onoise_spectrum"]
+    write_raw(path, names, [[4e9, 2e-9, 1e-9, 1e-9, 1e-9, 1e-9, math.sqrt(2) * 1e-9]])
+    assert sorted(noise.read_noise(path).devices) == ["r.xdut.xcs", "r.xdut.xcs_xm1.r1"]
+
+
+# Bench groups
+
+# Device totals of the noise bench on the schematic netlists
+BENCH_DEVICES = {
+    "rsource": "source",
+    "r.xdut.xlg.r1": "lg",
+    "n.xdut.xcore.xcs.xm1.nsg13_lv_nmos": "m1",
+    "n.xdut.xcore.xcg.xm2.nsg13_lv_nmos": "m2",
+    "r.xdut.xls.r1": "ls",
+    "r.xdut.xli.r1": "li",
+    "r.xdut.xlout.r1": "lout",
+    "r.xdut.xcore.xcs.xcin.r1": "other",
+    "n.xdut.xcore.xcg.xrdamp.nr1": "rdamp",
+    "n.xdut.xcore.xbias.xrfeed.nr1": "bias",
+    "n.xdut.xcore.xbias.xm3.nsg13_lv_nmos": "bias",
+    "n.xdut.xcore.xbias.xmswn.nsg13_lv_nmos": "bias",
+    "n.xdut.xcore.xbias.xmswp.nsg13_lv_pmos": "bias",
+    "n.xdut.xcore.xbias.xmpd.nsg13_lv_nmos": "bias",
+    "n.xdut.xcore.xbias.xminvn.nsg13_lv_nmos": "bias",
+    "n.xdut.xcore.xbias.xminvp.nsg13_lv_pmos": "bias",
+    "r.xdut.xcore.xbias.xcvb.r1": "bias",
+    "n.xdut.xcore.xcascode.xrcas.nr1": "other",
+    "r.xdut.xcore.xcascode.xccas.r1": "other",
+    "r.xdut.xcore.xcg.xcdec1.r1": "other",
+    "r.xdut.xcore.xcg.xcdec2.r1": "other",
+    "r.xdut.xcore.xcs.xcex.r1": "other",
+    "r.xdut.xcore.xdcblock.xcout.r1": "other",
+    "n.xmref.nsg13_lv_pmos": "other",
+    "n.xmout.nsg13_lv_pmos": "other",
+    "ren": "other",
+    "rlead": "other",
+}
+
+
+def flatten(name):
+    # Join the levels below xcore with underscores, as a flat extraction does
+    head, core, rest = name.partition(".xcore.")
+    if not core:
+        return name
+    levels = rest.split(".")
+    return f"{head}.xcore.{'_'.join(levels[:-1])}.{levels[-1]}"
+
+
+@pytest.mark.parametrize("form", ["schematic", "flat"])
+def test_bench_groups(monkeypatch, form):
+    print(f"noise bench groups on {form} device names")
+    post = load_post(monkeypatch)
+    names = {(flatten(name) if form == "flat" else name): group for name, group in BENCH_DEVICES.items()}
+    assert flatten("n.xdut.xcore.xcs.xm1.nsg13_lv_nmos") == "n.xdut.xcore.xcs_xm1.nsg13_lv_nmos"
+    assert noise.assign_groups(names, post.GROUPS) == names
+    assert list(post.GROUPS) == ["source", "lg", "m1", "m2", "ls", "li", "lout", "rdamp", "bias", "other"]
+
+
+@pytest.mark.parametrize("name", ["n.xdut.xcore.xcs.xm10.nsg13_lv_nmos", "r.xdut.xcore.xcg.xrdamp2.r1",
+                                  "r.xdut.xcore.xwire_gate.r1", "r.xdut.xlgate.r1", "rsource2"])
+def test_bench_groups_reject_strangers(monkeypatch, name):
+    print(f"noise bench groups on {name}")
+    post = load_post(monkeypatch)
+    with pytest.raises(MeasurementError, match="match no group"):
+        noise.assign_groups({name: [1.0]}, post.GROUPS)
 
 
 # ngspice .noise of a matched 3 dB pad
 
-@pytest.mark.parametrize("celsius, name", [(85, "nf_pad_85.txt"), (-40, "nf_pad_m40.txt")])
-def test_ngspice_pad(tmp_path, celsius, name):
+@pytest.mark.parametrize("celsius", [85, -40])
+def test_ngspice_pad(tmp_path, celsius):
     print(f"ngspice .noise of a matched 3 dB pad at {celsius} C")
-    run_ngspice(CASES / "nf_pad.sp", tmp_path)
-    record = noise.read_noise(tmp_path / name)
+    record = run_pad(tmp_path, celsius)
+    assert sorted(record.devices) == ["r1", "r2", "r3", "rs"]
     kelvin = celsius + 273.15
     expected = pad_figure_db(kelvin)
     assert noise.nf_db_at(record, 4e9) == pytest.approx(expected, abs=0.002)
@@ -172,24 +264,29 @@ def test_ngspice_pad(tmp_path, celsius, name):
     assert noise.source_kelvin(record.input_density, shares["source"]) == pytest.approx(290, abs=0.05)
 
 
-def test_post_on_pad(tmp_path, monkeypatch):
-    print("noise_post.py figures on the pad at 85 C")
-    run_ngspice(CASES / "nf_pad.sp", tmp_path)
-    shutil.copy(tmp_path / "nf_pad_85.txt", tmp_path / "noise.txt")
+@pytest.mark.parametrize("celsius, figure", [(85, 3.4928), (-40, 2.5623)])
+def test_post_on_pad(tmp_path, monkeypatch, celsius, figure):
+    print(f"noise_post.py figures on the pad at {celsius} C")
+    run_pad(tmp_path, celsius)
     post = load_post(monkeypatch, tmp_path, PAD_GROUPS)
     figures = dict(post.measure())
-    assert list(figures) == ["nf_max_db", "nf_4ghz_db", "share_source_pct", "share_pad_pct"]
-    assert figures["nf_max_db"] == pytest.approx(3.4928, abs=0.002)
-    assert figures["nf_4ghz_db"] == pytest.approx(3.4928, abs=0.002)
-    assert figures["share_source_pct"] == pytest.approx(100 * 290 / (290 + 358.15), abs=0.01)
-    assert figures["share_pad_pct"] == pytest.approx(100 * 358.15 / (290 + 358.15), abs=0.01)
+    assert list(figures) == ["nf_max_db", "nf_4ghz_db", "share_source_pct", "share_pad_pct",
+                             "share_source_top_pct", "share_pad_top_pct"]
+    kelvin = celsius + 273.15
+    assert pad_figure_db(kelvin) == pytest.approx(figure, abs=1e-4)
+    assert figures["nf_max_db"] == pytest.approx(figure, abs=0.002)
+    assert figures["nf_4ghz_db"] == pytest.approx(figure, abs=0.002)
+    assert figures["share_source_pct"] == pytest.approx(100 * 290 / (290 + kelvin), abs=0.01)
+    assert figures["share_pad_pct"] == pytest.approx(100 * kelvin / (290 + kelvin), abs=0.01)
+    assert figures["share_source_top_pct"] == pytest.approx(100 * 290 / (290 + kelvin), abs=0.01)
+    assert figures["share_pad_top_pct"] == pytest.approx(100 * kelvin / (290 + kelvin), abs=0.01)
 
 
 def test_post_flags_hot_source(tmp_path, monkeypatch):
     print("noise_post.py on a source set by instance temp")
     # ngspice 45 gives an instance temp=16.85 the noise of 16.85 C + TNOM (27 C), 317.0 K
     run_ngspice(CASES / "nf_pad_instance_temp.sp", tmp_path)
-    record = noise.read_noise(tmp_path / "noise.txt")
+    record = noise.read_noise(tmp_path / "noise.raw")
     shares = noise.group_shares(record.devices, PAD_GROUPS, record.output_density)
     kelvin = noise.source_kelvin(record.input_density, shares["source"])
     assert kelvin == pytest.approx(317.0, abs=0.1)
@@ -200,30 +297,66 @@ def test_post_flags_hot_source(tmp_path, monkeypatch):
 
 # Missing or garbled input
 
-@pytest.mark.parametrize("text, message", [
-    ("", "empty"),
-    (" frequency inoise_spectrum\n", "no data rows"),
-    (" frequency onoise_spectrum\n 4e9 1e-9\n", "no column inoise_spectrum"),
-    (" frequency inoise_spectrum\n 4e9 nan\n", "inoise_spectrum is nan"),
-    (" frequency inoise_spectrum\n 4e9\n", "1 fields"),
-    (" frequency inoise_spectrum v(out)\n 4e9 1e-9 1\n", "unexpected column v\\(out\\)"),
-    (" frequency inoise_spectrum onoise_rs\n 4e9 1e-9 -1e-9\n", "negative"),
-    (" frequency inoise_spectrum\n 4e9 1e-9\n 3e9 1e-9\n", "does not rise"),
+GOOD_NAMES = ["frequency", "inoise_spectrum", "onoise_rs", "onoise_rs_thermal", "onoise_spectrum"]
+GOOD_ROWS = [[3e9, 1e-9, 1e-9, 1e-9, 1e-9], [5e9, 1e-9, 1e-9, 1e-9, 1e-9]]
+
+
+def good_raw(tmp_path):
+    path = tmp_path / "noise.raw"
+    write_raw(path, GOOD_NAMES, GOOD_ROWS)
+    return path
+
+
+def test_good_raw(tmp_path):
+    print("well-formed raw file")
+    record = noise.read_noise(good_raw(tmp_path))
+    assert record.frequency == pytest.approx([3e9, 5e9])
+    assert list(record.devices) == ["rs"]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: "", "empty"),
+    (lambda text: text.replace("Values:", "Binary:"), "set filetype=ascii"),
+    (lambda text: text[:text.index("\nVariables:")], "no Variables section"),
+    (lambda text: text.replace("Variables:\n", ""), "not a header line"),
+    (lambda text: text.replace("No. Points: 2", "No. Points: 3"), "3 points of 5 variables need 15"),
+    (lambda text: text.replace("No. Points: 2", "No. Points: two"), "not a whole number"),
+    (lambda text: text.replace("Flags: real", "Flags: complex"), "real plot is expected"),
+    (lambda text: text.replace("Flags: real\n", ""), "no Flags line"),
+    (lambda text: text.replace("Plotname: Noise Spectral Density Curves", "Plotname: Integrated Noise"),
+     "write from noise1"),
+    (lambda text: text.replace("\t3\tonoise_rs_thermal", "\t4\tonoise_rs_thermal"), "expected variable 3"),
+    (lambda text: text.replace(" 1\t5", " 2\t5"), "point index"),
+    (lambda text: text.replace("\t1.000000000000000e-09\n\n 1", "\tnan\n\n 1"), "onoise_spectrum is nan"),
+    (lambda text: text.replace("\t1.000000000000000e-09\n\n 1", "\t1e-9x\n\n 1"), "not a number"),
+    (lambda text: text.replace("\t1.000000000000000e-09\n\n 1", "\n\n 1"), "9 value lines"),
+    (lambda text: text.replace("\n\n 1", "\n\t1e-9\n\n 1"), "11 value lines"),
+    (lambda text: text.replace("Values:", "Values:\nTitle: second plot"), "11 value lines"),
 ])
-def test_garbled_file(tmp_path, text, message):
-    print(f"garbled noise file: {message}")
-    path = tmp_path / "noise.txt"
-    path.write_text(text)
+def test_garbled_raw(tmp_path, edit, message):
+    print(f"garbled raw file: {message}")
+    path = good_raw(tmp_path)
+    path.write_text(edit(path.read_text()))
     with pytest.raises(MeasurementError, match=message):
         noise.read_noise(path)
 
 
-def test_space_in_vector_name(tmp_path):
-    print("wrdata all, whose part names hold spaces")
-    path = tmp_path / "noise.txt"
-    path.write_text(" frequency inoise_spectrum onoise_n.xr1.nr1 onoise_n.xr1.nr1_body thermal noise\n"
-                    " 4e9 1e-9 1e-9 1e-9\n")
-    with pytest.raises(MeasurementError, match="header names 6 columns"):
+@pytest.mark.parametrize("names, rows, message", [
+    (["frequency", "onoise_spectrum"], [[4e9, 1e-9]], "no variable inoise_spectrum"),
+    (["frequency", "inoise_spectrum", "onoise_rs"], [[4e9, 1e-9, 1e-9]], "no variable onoise_spectrum"),
+    (["time", "inoise_spectrum", "onoise_spectrum"], [[4e9, 1e-9, 1e-9]], "first variable is time"),
+    (["frequency", "inoise_spectrum", "onoise_spectrum", "v(out)"], [[4e9, 1e-9, 1e-9, 1]],
+     "unexpected variable v\\(out\\)"),
+    (["frequency", "inoise_spectrum", "onoise_rs", "onoise_spectrum"], [[4e9, 1e-9, -1e-9, 1e-9]], "negative"),
+    (["frequency", "inoise_spectrum", "onoise_rs", "onoise_rs", "onoise_spectrum"], [[4e9, 1e-9, 1e-9, 2e-9, 1e-9]],
+     "onoise_rs appears more than once"),
+    (["frequency", "inoise_spectrum", "onoise_spectrum"], [[4e9, 1e-9, 1e-9], [3e9, 1e-9, 1e-9]], "does not rise"),
+])
+def test_unusable_plot(tmp_path, names, rows, message):
+    print(f"unusable noise plot: {message}")
+    path = tmp_path / "noise.raw"
+    write_raw(path, names, rows)
+    with pytest.raises(MeasurementError, match=message):
         noise.read_noise(path)
 
 
@@ -234,29 +367,28 @@ def test_band_without_points():
         noise.nf_max_db(record, 3.168e9, 4.752e9)
 
 
-def test_shares_without_total(tmp_path):
-    print("device columns without onoise_spectrum")
-    path = tmp_path / "noise.txt"
-    write_table(path, ["frequency", "inoise_spectrum", "onoise_rs"], [[3e9, 1e-9, 1e-9], [5e9, 1e-9, 1e-9]])
-    record = noise.read_noise(path)
+def test_shares_without_total():
+    print("device spectra without onoise_spectrum")
+    record = noise.NoiseRecord(frequency=np.array([3e9, 5e9]), input_density=np.full(2, 1e-9),
+                               devices={"rs": np.full(2, 1e-9)})
     with pytest.raises(MeasurementError, match="onoise_spectrum is missing"):
         noise.group_shares_at(record, {"source": "^rs$"}, 4e9)
 
 
 def test_post_without_devices(tmp_path):
-    print("noise_post.py on a file with no device columns")
+    print("noise_post.py on a plot with no device spectra")
     density = math.sqrt(2) * SOURCE_DENSITY
-    write_table(tmp_path / "noise.txt", ["frequency", "inoise_spectrum"],
-                [[3e9, density], [4e9, density], [5e9, density]])
+    write_raw(tmp_path / "noise.raw", ["frequency", "inoise_spectrum", "onoise_spectrum"],
+              [[3e9, density, 1e-9], [4e9, density, 1e-9], [5e9, density, 1e-9]])
     result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["nf_max_db = 3.0103", "nf_4ghz_db = 3.0103"]
-    assert "no per-device columns" in result.stderr
+    assert result.returncode != 0
+    assert "no device spectra" in result.stderr
+    assert result.stdout == ""
 
 
 def test_post_without_file(tmp_path):
-    print("noise_post.py with no noise.txt")
+    print("noise_post.py with no noise.raw")
     result = run_post(tmp_path)
     assert result.returncode != 0
-    assert "not found" in result.stderr
+    assert "noise.raw: file not found" in result.stderr
     assert result.stdout == ""

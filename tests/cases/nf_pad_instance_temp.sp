@@ -3,6 +3,8 @@
 * The source asks for 290 K through temp=16.85. ngspice 45 adds TNOM
 * (27 C) to that in .noise, so the source makes the noise of 317 K.
 
+.temp 85
+
 vs src 0 dc 0 ac 1
 rs src in 50 temp=16.85
 r1 in mid 8.578644
@@ -12,12 +14,10 @@ rl out 0 50 noisy=0
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option temp=85
 noise v(out) vs lin 9 3e9 5e9 1
-setplot previous
-wrdata noise.txt inoise_spectrum onoise_spectrum onoise_rs onoise_r1 onoise_r2 onoise_r3
+setplot noise1
+set filetype=ascii
+write noise.raw
 .endc
 
 .end

@@ -8,15 +8,29 @@ comes from the chip's 100 uA reference through a replica mirror, and the en pin 
 down. No bias trim is applied.
 
 ```
-                                          vdd --+-------------+---- Cdec
-                                                Lout        Rdamp
-                                                +------+------+
-rfin -- Lg -- gate --| Cin |-- g1 --+           drain2 --| Cout |-- rfout
-                                    |            |
-                     Rfeed (rhigh)  M1 - drain1 - Li - source2 - M2 (gate vcas: Rcas, Ccas)
-ibias -- switch (en) -- M3 (vb) ----+   |
-                              Cex g1-source
-                                    source -- Ls -- vss
+                     vdd ------+------------+-----------+
+                               |            |           |
+                              Lout        Rdamp       Cdec
+                               |            |           |
+                               +-----+------+          vss
+                                     |
+                                   drain2 ----| Cout |---- rfout
+                                     |
+                      vcas ------||  M2      (vcas: Rcas from vdd, Ccas to vss)
+                                     |
+                                   source2
+                                     |
+                                     Li
+                                     |
+                                   drain1
+                                     |
+ rfin --- Lg --- gate ---| Cin |--- g1 -----||  M1
+                                  |   |          |
+                              Rfeed   +-- Cex -- source
+                                  |              |
+ ibias --- switch (en) --- M3 (vb)               Ls
+                                                 |
+                                                vss
 ```
 
 The core (transistors, resistors and capacitors) is placed between the four coils, which
@@ -31,7 +45,28 @@ Figures are from the schematic with estimated wire loads, from one whole run of
 `signoff run signoff/lna.toml` (`make check`). The core is not drawn yet, so no figure
 comes from an extracted layout, and the SystemVerilog model does not exist yet.
 
-RESULTS_TABLE
+| Row | Limit | Typical (tt) | Worst, corner | Source |
+| --- | --- | --- | --- | --- |
+| S21, 3.2 to 4.7 GHz | at least 10 dB | 12.0 dB | 10.8 dB, ss_hot | schematic |
+| NF, 3.168 to 4.752 GHz, from .noise | at most 4.5 dB | 1.69 dB | 2.13 dB, ss_hot | schematic |
+| S11, 3.168 to 4.752 GHz | at most -8 dB | -9.3 dB | -9.1 dB, ff_cold | schematic |
+| Rollett K, 0.1 to 12 GHz | above 1 | 2.10 | 2.05, ff_cold | schematic |
+| \|delta\|, 0.1 to 12 GHz | below 1 | 0.992 | 0.994, ss_cold | schematic |
+| S12, 1 to 8 GHz | at most -30 dB | -32.8 dB | -32.4 dB, ff_cold | schematic |
+| S21 over mismatch (20 seeds) | at least 10 dB | 11.8 to 12.2 dB | 11.8 dB, tt | schematic |
+| IIP3 at 4 GHz, tones 10 MHz apart | at least -10 dBm | -2.9 dBm | (typical only) | schematic |
+| Power, enabled | at most 10 mW | 7.8 mW | (typical only) | schematic |
+| Transient gain at 4 GHz after enable | at least 10 dB | 14.4 dB | 13.2 dB, ss_hot | schematic |
+| Enable to settled bias | at most 1000 ns | 285 ns | 430 ns, ss_cold | schematic |
+| Current, disabled | at most 1 uA | 0.035 uA | 0.053 uA, ss_hot | schematic |
+| Model S21 at 4 GHz against the transistors | at most 0.5 dB | not built | | |
+| NF at 4 GHz (stretch) | at most 3.5 dB | 1.45 dB | (typical only) | schematic |
+| Power, enabled (stretch) | at most 7 mW | 7.8 mW, missed | (typical only) | schematic |
+| Core area (printed) | | not drawn | | |
+
+The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and
+ff_cold (1.32 V, -40 C), with worst-case passives at the slow corners and best-case ones at
+the fast corner. The typical column is also what `make` prints.
 
 ## Ports
 

@@ -96,6 +96,10 @@ comes through 1 kohm. The load is 50 ohm in parallel with 150 fF.
 | twotone | transient, two tones at 3.995 and 4.005 GHz | IIP3, IM3 slope |
 | function | transient, en pulse with a -30 dBm tone at 4 GHz | gain, settling, power, disabled current |
 
+Two slips are planted in copies of the project by `signoff run` and must each fail a row:
+Ls typed ten times too large (`tests/faults/ls_tenfold.patch`, the s11 row) and the supply
+bypass left out (`tests/faults/no_supply_bypass.patch`, the s21 row).
+
 The RF figures are computed by the `rfmeasure` package (scikit-rf for K and |delta|), which
 the benches' post scripts call. Its tests are in `tests/`.
 

@@ -5,7 +5,8 @@ masthead-lna operating point
 * enable held high, ports terminated
 ven enable 0 {vdd}
 ren enable en 1k
-rsource rfin 0 50
+vsource src 0 dc 0 ac 1
+rsource src rfin 50
 rload rfout 0 50
 cload rfout 0 150f
 
@@ -32,5 +33,17 @@ let supply_ma = -1e3*i(vsupply)
 let drain2_v = v(xdut.drain2)
 print m1_gm_ms m1_gm_over_gds m1_cgs_ff m1_cgd_ff m1_id_ma m1_vds m1_vgs m1_vth
 print m2_gm_ms m2_gm_over_gds m2_cgs_ff m2_vds m2_vgs supply_ma drain2_v
+
+* take gm1 Zd1 and the Miller capacitance at the band edges and centre
+let gm1 = @n.xdut.xcore.xcs.xm1.nsg13_lv_nmos[gm]
+let cgd1 = @n.xdut.xcore.xcs.xm1.nsg13_lv_nmos[cgd]+@n.xdut.xcore.xcs.xm1.nsg13_lv_nmos[cgdol]
+ac lin 3 3.168g 4.752g
+let loop = (v(xdut.source)-v(xdut.drain1))/(v(xdut.xcore.g1)-v(xdut.source))
+let gm1_zd1_3g168 = mag(loop[0])
+let gm1_zd1_3g96 = mag(loop[1])
+let gm1_zd1_4g752 = mag(loop[2])
+let miller_ff = 1e15*real(op1.cgd1*(1+loop[1]))
+let miller_conductance_ms = -1e3*2*pi*frequency[1]*imag(op1.cgd1*(1+loop[1]))
+print gm1_zd1_3g168 gm1_zd1_3g96 gm1_zd1_4g752 miller_ff miller_conductance_ms
 .endc
 .end

@@ -26,8 +26,10 @@ wire loads, from ``signoff run signoff/lna.toml`` unless a bench is named.
        Li is 0.9 nH and resonates with the M2 side of the interstage near 11 GHz, well
        above the band. Re{Zin} is 43 to 51 ohm at the band edges and centre over the corners,
        and its least value from 0.1 to 12 GHz is 25 ohm (ff_cold), never negative.
+       The plan's bound of 2 on |gm1 Zd1| is not met: the op bench gives 2.3 to 2.5 in
+       the band at tt and up to 2.9 at ff_cold (pending row miller_bound).
      - s11 and k rows at every corner; the sparam bench prints rezin_3g168_ohm,
-       rezin_4g_ohm, rezin_4g752_ohm and rezin_min_ohm
+       rezin_4g_ohm, rezin_4g752_ohm and rezin_min_ohm; the op bench prints gm1 Zd1
    * - 2
      - A wide M1 does not give the input capacitance that was assumed, and the loop Q
        and Lg grow.

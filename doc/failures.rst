@@ -17,8 +17,8 @@ Re{Zin} fell with it. The mirror also gave 1:47 and not 1:55, because M3 sits at
 
 The sizes were then found by a search over the four corners that maximised the least
 margin of S21, S11, S12, K and power at once. M1 became 82 fingers of 2.8 um with Cgs1
-supplying most of Ct, Cex shrank to 0.09 pF, and the current rose to 6.4 mA. The output
-match moved to a higher R2 (Cout 0.43 pF, Lout 4.73 nH) so that the output tank lifts the
+supplying most of Ct, Cex shrank to 0.08 pF, and the current rose to 6.4 mA. The output
+match moved to a higher R2 (Cout 0.42 pF, Lout 4.73 nH) so that the output tank lifts the
 top of the band.
 
 Supply lead costs gain

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from rfmeasure import MeasurementError
+from rfmeasure.linearity import uniform_step
 
 # The bias counts as settled within this share of its step.
 SETTLE_SHARE = 0.01
@@ -21,16 +22,6 @@ class EnableResult:
     settle: float
     power_w: float
     off_current: float
-
-
-def uniform_step(time):
-    steps = np.diff(time)
-    if steps.size == 0 or np.any(steps <= 0):
-        raise MeasurementError("time does not rise from row to row")
-    step = float(np.median(steps))
-    if np.max(np.abs(steps - step)) > 1e-3 * step:
-        raise MeasurementError("time is not uniformly sampled (linearize before wrdata)")
-    return step
 
 
 def edges(time, enable, supply):

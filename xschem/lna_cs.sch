@@ -7,12 +7,12 @@ E {}
 T {Common-source input stage} -40 -220 0 0 0.4 0.4 {}
 T {57.6 x 57.6 um, 5.0 pF
 DC block, ten times Ct} -60 -100 0 0 0.25 0.25 {}
-T {7.35 x 7.35 um, 0.09 pF
+T {7.35 x 7.35 um, 0.08 pF
 trims Ct = Cgs1 + Cex
 for Re(Zin) = gm1 Ls / Ct
-and an input loop Q near 0.8} 240 140 0 0 0.25 0.25 {}
+and an input loop Q near 0.75} 240 140 0 0 0.25 0.25 {}
 T {82 fingers of 2.8 um
-gm1 about 70 mS at 6.6 mA
+gm1 59 mS at 6.4 mA
 Cgs1 gives most of Ct} 440 40 0 0 0.25 0.25 {}
 N -40 0 110 0 {lab=gate}
 N 170 0 300 0 {lab=g1}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Output DC block} -120 -170 0 0 0.4 0.4 {}
-T {16.7 x 16.7 um, 0.43 pF
+T {16.7 x 16.7 um, 0.42 pF
 series arm of the output L match} 130 -20 0 0 0.25 0.25 {}
 N 0 -90 0 -30 {lab=drain2}
 N 0 30 0 90 {lab=rfout}

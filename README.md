@@ -80,7 +80,8 @@ the fast corner. The typical column is also what `make` prints.
 | vss | supply | ground |
 
 With en low, the series switch opens and the reference delivers no current, so the ibias
-pin rises to the reference's own supply.
+pin rises to the reference's own supply. The macro has no clocked logic. The en pin acts
+through an inverter and switches in lna_bias, so no logic bench or timing flow applies.
 
 ## Benches
 
@@ -90,7 +91,7 @@ comes through 1 kohm. The load is 50 ohm in parallel with 150 fF.
 
 | Bench | Analysis | Figures |
 | --- | --- | --- |
-| op | operating point | gm, gm/gds, Cgs, Cgd, Vgs, Vds of M1 and M2 |
+| op | operating point and a short AC run | gm, gm/gds, Cgs, Cgd, Vgs, Vds of M1 and M2, gm1 Zd1 and the Miller capacitance |
 | sparam | .sp, 0.1 to 12 GHz in 4 MHz steps | S21, S11, S12, K, \|delta\|, Re{Zin} |
 | noise | .noise across the band, source at 290 K, noiseless load | NF, share of each contributor group |
 | twotone | transient, two tones at 3.995 and 4.005 GHz | IIP3, IM3 slope |

@@ -16,7 +16,6 @@ xdut rfin rfout en ibias vdd 0 lna
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
 
 * sweep 0.1 to 12 GHz in 4 MHz steps, so every band edge is a point
 sp lin 2976 0.1g 12g

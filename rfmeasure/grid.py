@@ -6,7 +6,7 @@ import numpy as np
 
 from rfmeasure import MeasurementError
 
-# Band edges are typed as round numbers and the sweep prints 9 digits, so an
+# Band edges are typed as round numbers and wrdata prints 11 digits, so an
 # edge counts as inside when it is within one part in 1e9 of a grid point.
 EDGE_TOLERANCE = 1e-9
 

@@ -1,12 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the
-specification, the locked limits and the plan. They worked by hand calculation and
-small linear models. A second review of the plan added case 10. Each case below was
-then checked against the first cut, and the table gives the fix that the first cut
-carries and the run that covers it. Figures are from the schematic with estimated
-wire loads, from ``signoff run signoff/lna.toml`` unless a bench is named.
+The plan was reviewed before any circuit was drawn, from the specification, the locked
+limits and the plan alone, by hand calculation and small linear models. A second review
+of the plan added case 10. The table gives, for each case, the fix that the first cut
+carries and the run that covers it. Figures are from the schematic with estimated wire
+loads, from ``signoff run signoff/lna.toml`` unless a bench is named.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +25,7 @@ wire loads, from ``signoff run signoff/lna.toml`` unless a bench is named.
        Li is 0.9 nH and resonates with the M2 side of the interstage near 11 GHz, well
        above the band. Re{Zin} is 43 to 51 ohm at the band edges and centre over the corners,
        and its least value from 0.1 to 12 GHz is 25 ohm (ff_cold), never negative.
-       The plan's bound of 2 on |gm1 Zd1| is not met: the op bench gives 2.3 to 2.5 in
+       The bound of 2 on |gm1 Zd1| that this fix sets is not met: the op bench gives 2.3 to 2.5 in
        the band at tt and up to 2.9 at ff_cold (pending row miller_bound).
      - s11 and k rows at every corner; the sparam bench prints rezin_3g168_ohm,
        rezin_4g_ohm, rezin_4g752_ohm and rezin_min_ohm; the op bench prints gm1 Zd1
@@ -64,7 +63,7 @@ wire loads, from ``signoff run signoff/lna.toml`` unless a bench is named.
        Vds = Vgs2 with gm/gds near 15.
      - moderate
      - gm2/gds2 is 18 at tt and 20 at ff_cold with L 0.13 um, so M2 got L 0.2 um as
-       the plan's rule asks. S12 is at most -32.4 dB from 1 to 8 GHz (ff_cold).
+       the review's fix asks. S12 is at most -32.4 dB from 1 to 8 GHz (ff_cold).
      - s12 row at ff_cold; op bench prints m2_gm_over_gds
    * - 7
      - A fault that leaves Li out moves S21 by only 1.2 to 1.9 dB, so no row fails and

@@ -6,7 +6,7 @@ Each note gives what failed, the cause and the fix. Figures are from the schemat
 Plan sizes miss gain and match
 ------------------------------
 
-The plan's first cut (M1 of 55 fingers of 2.5 um, Cex 0.38 pF, Ls 0.55 nH, Lg 3.16 nH,
+The first cut from the budget (M1 of 55 fingers of 2.5 um, Cex 0.38 pF, Ls 0.55 nH, Lg 3.16 nH,
 Li 1.2 nH, Lout 3 nH) gave S21 of 9.5 dB and S11 of -7.2 dB at 4.7 GHz at tt, and
 7.8 dB and -5.7 dB at ss_hot. Re{Zin} sat at 26 to 34 ohm across the band.
 

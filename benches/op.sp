@@ -35,7 +35,6 @@ print m1_gm_ms m1_gm_over_gds m1_cgs_ff m1_cgd_ff m1_id_ma m1_vds m1_vgs m1_vth
 print m2_gm_ms m2_gm_over_gds m2_cgs_ff m2_vds m2_vgs supply_ma drain2_v
 
 * take gm1 Zd1 and the Miller capacitance at the band edges and centre
-let gm1 = @n.xdut.xcore.xcs.xm1.nsg13_lv_nmos[gm]
 let cgd1 = @n.xdut.xcore.xcs.xm1.nsg13_lv_nmos[cgd]+@n.xdut.xcore.xcs.xm1.nsg13_lv_nmos[cgdol]
 ac lin 3 3.168g 4.752g
 let loop = (v(xdut.source)-v(xdut.drain1))/(v(xdut.xcore.g1)-v(xdut.source))

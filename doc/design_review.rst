@@ -95,5 +95,6 @@ loads, from ``signoff run signoff/lna.toml`` unless a bench is named.
      - lna_cg holds a 20 pF cap_cmim bypass from vdd to vss beside the Lout and Rdamp
        return, and every bench feeds vdd through 0.5 ohm and 3 nH (benches/supply.spice).
      - s21, k and function rows at every corner. The case held: with the bypass left
-       out, S21 falls to 9.3 dB at ss_hot, and the planted fault no_supply_bypass keeps
-       that case in the s21 row.
+       out, S21 falls to 9.3 dB at ss_hot (schematic, the faults check of
+       ``signoff run``), and the planted fault no_supply_bypass keeps that case in the
+       s21 row.

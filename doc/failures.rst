@@ -1,7 +1,11 @@
 Design failures
 ===============
 
-Each note gives what failed, the cause and the fix. Figures are from the schematic.
+Each note gives what failed, the cause and the fix. Every figure is from the schematic.
+The first two notes quote the sizing runs: a flat copy of the schematic with the same kit
+devices and an ideal 100 uA reference, run directly with ngspice at each corner outside the
+project's benches, to which the wire loads were added during the search. The others quote
+the bench or run that they name.
 
 Plan sizes miss gain and match
 ------------------------------
@@ -34,9 +38,10 @@ Source resistor not at 290 K
 
 The noise bench first set ``temp=16.85`` on the source resistor. In ngspice 45 this
 instance parameter acts as an offset from the nominal temperature in .noise, so the
-source made noise at 317 K and NF read about 0.2 dB high at tt. The bench now sets
-``dtemp`` from the circuit temperature in its control block (16.85 C less ``$temp``),
-and the post script checks from the device shares that the source is at 290 K.
+source made noise at 317 K, and the noise bench at tt read NF about 0.2 dB high at the
+sizes of that time. The bench now sets ``dtemp`` from the circuit temperature in its
+control block (16.85 C less ``$temp``), and the post script checks from the device shares
+that the source is at 290 K.
 
 Two-tone record too short
 -------------------------
@@ -56,5 +61,6 @@ the upper level was past the weakly nonlinear range and the post script's slope 
 Bias feed resistance
 --------------------
 
-The rhigh feed drawn 1 x 7.4 um measured 11.1 kohm, because the kit narrows rhigh by
-0.04 um on each side and adds about 161 ohm of heads. It is 1 x 6.66 um (10.0 kohm).
+The rhigh feed drawn 1 x 7.4 um gave 11.1 kohm in a DC run of lna_bias at tt, because
+the kit narrows rhigh by 0.04 um on each side and adds about 161 ohm of heads. It is
+1 x 6.66 um (10.0 kohm).

@@ -1,5 +1,6 @@
 # Enable transient tests
 
+import importlib.util
 import math
 import os
 import subprocess
@@ -41,14 +42,16 @@ REFERENCE_OFF = 0.05e-6
 REFERENCE_VOLTAGE_ON = 0.8
 REFERENCE_VOLTAGE_OFF = 1.2
 
-COLUMNS = {
-    "out": "v(rfout)",
-    "bias": "v(xdut.xcore.g1)",
-    "en": "v(en)",
-    "bias_voltage": "v(ibias)",
-    "supply_current": "i(vsupply)",
-    "bias_current": "i(vibias)",
-}
+
+def post_columns():
+    location = importlib.util.spec_from_file_location("function_post", POST)
+    module = importlib.util.module_from_spec(location)
+    location.loader.exec_module(module)
+    return module.COLUMNS
+
+
+# Column names as the deck writes them and the post script reads them
+COLUMNS = post_columns()
 
 
 def waveforms(output_amplitude=0.1, before=BIAS_BEFORE, final=BIAS_FINAL, tau=BIAS_TAU,

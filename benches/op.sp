@@ -34,6 +34,20 @@ let drain2_v = v(xdut.drain2)
 print m1_gm_ms m1_gm_over_gds m1_cgs_ff m1_cgd_ff m1_id_ma m1_vds m1_vgs m1_vth
 print m2_gm_ms m2_gm_over_gds m2_cgs_ff m2_vds m2_vgs supply_ma drain2_v
 
+* compare the mirror with its drawn ratio of 82
+let mirror_ratio = @n.xdut.xcore.xcs.xm1.nsg13_lv_nmos[ids]/@n.xdut.xcore.xbias.xm3.nsg13_lv_nmos[ids]
+let mirror_error_pct = 100*abs(mirror_ratio/82-1)
+let ibias_ua = 1e6*i(vibias)
+let ibias_v = v(ibias)
+print mirror_ratio mirror_error_pct ibias_ua ibias_v
+
+* take Vds less the PSP saturation voltage vdss
+let m1_vds_margin = @n.xdut.xcore.xcs.xm1.nsg13_lv_nmos[vds]-@n.xdut.xcore.xcs.xm1.nsg13_lv_nmos[vdss]
+let m2_vds_margin = @n.xdut.xcore.xcg.xm2.nsg13_lv_nmos[vds]-@n.xdut.xcore.xcg.xm2.nsg13_lv_nmos[vdss]
+let m3_vds_margin = @n.xdut.xcore.xbias.xm3.nsg13_lv_nmos[vds]-@n.xdut.xcore.xbias.xm3.nsg13_lv_nmos[vdss]
+let m4_vds_margin = @n.xdut.xcore.xbias.xm4.nsg13_lv_nmos[vds]-@n.xdut.xcore.xbias.xm4.nsg13_lv_nmos[vdss]
+print m1_vds_margin m2_vds_margin m3_vds_margin m4_vds_margin
+
 * take gm1 Zd1 and the Miller capacitance at the band edges and centre
 let cgd1 = @n.xdut.xcore.xcs.xm1.nsg13_lv_nmos[cgd]+@n.xdut.xcore.xcs.xm1.nsg13_lv_nmos[cgdol]
 ac lin 3 3.168g 4.752g

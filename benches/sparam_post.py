@@ -16,6 +16,7 @@ ISOLATION_BAND = (1e9, 8e9)
 STABILITY_BAND = (0.1e9, 12e9)
 
 CENTER = 4e9
+RESONANCE_SEARCH = (2e9, 6e9)
 REZIN_POINTS = {"rezin_3g168_ohm": 3.168e9, "rezin_4g_ohm": 4e9, "rezin_4g752_ohm": 4.752e9}
 
 
@@ -44,6 +45,13 @@ def measure():
     lowest = sparams.rezin_min(network, *STABILITY_BAND)
     progress(f"rezin_min_ohm is found at {lowest.frequency / 1e9:g} GHz")
     figures.append(("rezin_min_ohm", lowest.value))
+
+    # Find the input loop's series resonance
+    loop = sparams.input_resonance(network, *RESONANCE_SEARCH, CENTER)
+    progress(f"input loop resonates at {loop.frequency / 1e9:.4g} GHz with Re{{Zin}} of "
+             f"{loop.resistance:.4g} ohm and dX/dw of {loop.slope * 1e9:.4g} nH")
+    figures.append(("input_resonance_ghz", loop.frequency / 1e9))
+    figures.append(("input_loop_q", loop.q))
     return figures
 
 

@@ -32,16 +32,17 @@ def measure():
         progress(f"window of {result.samples} samples, tones at {result.fundamental_dbv[0]:.2f} and "
                  f"{result.fundamental_dbv[1]:.2f} dBV, IM3 at {result.im3_dbv[0]:.2f} and "
                  f"{result.im3_dbv[1]:.2f} dBV over a floor of {result.floor_dbv:.1f} dBV, "
-                 f"IIP3 {result.iip3_lower_dbm:.2f} and {result.iip3_upper_dbm:.2f} dBm")
+                 f"IIP3 {result.iip3_lower_dbm:.2f} dBm from the lower and "
+                 f"{result.iip3_upper_dbm:.2f} dBm from the upper sideband")
         results.append(result)
 
     # Check the IM3 slope between the levels
-    lower, upper = results
-    slope = linearity.im3_slope(lower, upper)
+    quiet, loud = results
+    slope = linearity.im3_slope(quiet, loud)
     if abs(slope - 3) > SLOPE_TOLERANCE:
         raise MeasurementError(
             f"IM3 slope is {slope:.2f} dB/dB, not 3 within {SLOPE_TOLERANCE}, so IIP3 cannot be extrapolated")
-    return [("iip3_dbm", lower.iip3_dbm), ("im3_slope", slope)]
+    return [("iip3_dbm", quiet.iip3_dbm), ("im3_slope", slope)]
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 xschem_makefile := $(lastword $(MAKEFILE_LIST))
 
 XSCHEM ?= xschem
-PDK_ROOT ?= /opt/pdk
 XSCHEM_PDK ?= ihp-sg13g2
 XSCHEM_RC ?= $(PDK_ROOT)/$(XSCHEM_PDK)/libs.tech/xschem/xschemrc
 XSCHEM_DIR ?= xschem
@@ -15,7 +14,7 @@ XSCHEM_IMAGES := $(XSCHEM_CELLS:%=$(XSCHEM_BUILD)/%.png)
 # Keep the default goal of a Makefile that includes this one.
 xschem_saved_goal := $(.DEFAULT_GOAL)
 
-.PHONY: netlists schematic-images clean-netlists
+.PHONY: netlists schematic-images clean-netlists check-pdk
 
 netlists: $(XSCHEM_NETLISTS)
 	@missing=0; \
@@ -24,9 +23,15 @@ netlists: $(XSCHEM_NETLISTS)
 	done; \
 	test $$missing -eq 0 && echo "netlists: $(words $(XSCHEM_CELLS)) cells in $(XSCHEM_BUILD)"
 
+# check the kit before netlisting
+check-pdk:
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set. Set it to the folder that holds $(XSCHEM_PDK)."; exit 1; }
+	@test -d "$(PDK_ROOT)/$(XSCHEM_PDK)" || { echo "error: PDK_ROOT ($(PDK_ROOT)) does not hold $(XSCHEM_PDK)"; exit 1; }
+	@test -f "$(XSCHEM_RC)" || { echo "error: the xschem rc file $(XSCHEM_RC) is not found"; exit 1; }
+
 # The kit rc file reads $PDK, so it is forced to the IHP kit here. top_is_subckt
 # writes real .subckt/.ends lines, and xschem exits 1 without a ~/.xschem folder.
-$(XSCHEM_BUILD)/%.spice: $(XSCHEM_DIR)/%.sch $(XSCHEM_DIR)/%.sym
+$(XSCHEM_BUILD)/%.spice: $(XSCHEM_DIR)/%.sch $(XSCHEM_DIR)/%.sym | check-pdk
 	@mkdir -p "$(HOME)/.xschem" $(@D)
 	@rm -f $@
 	@echo "netlist $*"
@@ -40,7 +45,7 @@ $(XSCHEM_BUILD)/%.spice: $(XSCHEM_DIR)/%.sch $(XSCHEM_DIR)/%.sym
 # Needs xvfb-run, because xschem only draws images with an X display.
 schematic-images: $(XSCHEM_IMAGES)
 
-$(XSCHEM_BUILD)/%.png: $(XSCHEM_DIR)/%.sch $(XSCHEM_DIR)/%.sym
+$(XSCHEM_BUILD)/%.png: $(XSCHEM_DIR)/%.sch $(XSCHEM_DIR)/%.sym | check-pdk
 	@mkdir -p "$(HOME)/.xschem" $(@D)
 	@echo "image $*"
 	@printf 'xschem zoom_full\nxschem print png %s 1400 1000\nexit\n' $(abspath $@) > $(@D)/$*.tcl

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from rfmeasure import MeasurementError
+from rfmeasure.grid import EDGE_TOLERANCE, check_grid
 from rfmeasure.linearity import uniform_step
 
 # The bias counts as settled within this share of its step.
@@ -104,3 +105,15 @@ def measure(time, columns, tone, source_amplitude, supply):
     off_current = float(np.mean(drawn[off] + columns["bias_current"][off]))
 
     return EnableResult(rise, fall, gain_db, settle, power, off_current)
+
+
+def ac_gain_db(frequency, output, source, tone):
+    """Small-signal gain from the source EMF to the load at the tone, 2 |V(out) / V(src)|."""
+    frequency = check_grid(frequency, "ac sweep")
+    index = np.flatnonzero(np.abs(frequency - tone) <= EDGE_TOLERANCE * tone)
+    if index.size != 1:
+        raise MeasurementError(f"the ac sweep has no point at {tone / 1e9:g} GHz")
+    output, source = complex(output[index[0]]), complex(source[index[0]])
+    if source == 0 or output == 0:
+        raise MeasurementError(f"the ac source or output is zero at {tone / 1e9:g} GHz")
+    return float(20 * np.log10(2 * abs(output / source)))

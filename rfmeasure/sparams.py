@@ -1,12 +1,13 @@
 # Two-port S-parameter figures
 
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 import skrf
 
 from rfmeasure import MeasurementError
-from rfmeasure.grid import check_grid, interpolate_at, worst_in_band
+from rfmeasure.grid import band_mask, check_grid, interpolate_at, worst_in_band
 from rfmeasure.wrdata import read_table
 
 REFERENCE_OHM = 50.0
@@ -76,6 +77,14 @@ def delta_magnitude(network):
     return np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
 
 
+def mu_factor(network):
+    """Edwards-Sinsky mu of the load plane, above 1 when unconditionally stable."""
+    s11, s21, s12, s22 = network.s[:, 0, 0], network.s[:, 1, 0], network.s[:, 0, 1], network.s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
 def k_min(network, start, stop):
     return worst_in_band(network.f, rollett_k(network), start, stop, np.argmin)
 
@@ -84,12 +93,23 @@ def delta_max(network, start, stop):
     return worst_in_band(network.f, delta_magnitude(network), start, stop, np.argmax)
 
 
+def mu_min(network, start, stop):
+    worst = worst_in_band(network.f, mu_factor(network), start, stop, np.argmin)
+    if not np.isfinite(worst.value):
+        raise MeasurementError(f"mu is not finite at {worst.frequency / 1e9:g} GHz")
+    return worst
+
+
 # Input resistance
 
-def input_resistance(network):
+def input_impedance(network):
     s11 = network.s[:, 0, 0]
     with np.errstate(divide="ignore", invalid="ignore"):
-        return np.real(REFERENCE_OHM * (1 + s11) / (1 - s11))
+        return REFERENCE_OHM * (1 + s11) / (1 - s11)
+
+
+def input_resistance(network):
+    return np.real(input_impedance(network))
 
 
 def rezin_at(network, frequencies):
@@ -106,3 +126,44 @@ def rezin_min(network, start, stop):
     if not np.isfinite(worst.value):
         raise MeasurementError("Re{Zin} is not finite (S11 = 1)")
     return worst
+
+
+# Input loop resonance
+
+class Resonance(NamedTuple):
+    frequency: float
+    q: float
+    resistance: float
+    slope: float
+
+
+def input_resonance(network, start, stop, centre):
+    """Series resonance of the input loop: the rise of Im{Zin} through zero
+    in the search band nearest centre, and the loop's loaded Q there."""
+    inside = band_mask(network.f, start, stop)
+    frequency = network.f[inside]
+    impedance = input_impedance(network)[inside]
+    if frequency.size < 3 or not np.all(np.isfinite(impedance)):
+        raise MeasurementError(
+            f"Zin is not finite or has fewer than 3 points from {start / 1e9:g} to {stop / 1e9:g} GHz")
+    reactance = np.imag(impedance)
+
+    # Find every rise through zero between neighbouring points
+    rising = np.flatnonzero((reactance[:-1] < 0) & (reactance[1:] >= 0))
+    if rising.size == 0:
+        raise MeasurementError(
+            f"Im{{Zin}} does not rise through zero from {start / 1e9:g} to {stop / 1e9:g} GHz, "
+            f"so the input loop has no series resonance there")
+    below, above = reactance[rising], reactance[rising + 1]
+    crossings = frequency[rising] - below * (frequency[rising + 1] - frequency[rising]) / (above - below)
+    resonance = float(crossings[np.argmin(np.abs(crossings - centre))])
+
+    # Take dX/dw from central differences, which are second-order accurate
+    slope = float(np.interp(resonance, frequency, np.gradient(reactance, 2 * np.pi * frequency)))
+    resistance = float(np.interp(resonance, frequency, np.real(impedance)))
+    total = REFERENCE_OHM + resistance
+    if not total > 0:
+        raise MeasurementError(
+            f"the input loop's resistance is {total:.4g} ohm at {resonance / 1e9:g} GHz, so it has no Q")
+    q = 2 * np.pi * resonance * slope / (2 * total)
+    return Resonance(resonance, float(q), resistance, slope)

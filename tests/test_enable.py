@@ -3,6 +3,7 @@
 import importlib.util
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -17,6 +18,7 @@ from rfmeasure import MeasurementError  # noqa: E402
 from rfmeasure import enable  # noqa: E402
 
 POST = ROOT / "benches" / "function_post.py"
+DECK = ROOT / "benches" / "function.sp"
 
 TONE = 4e9
 STEP = 10e-12
@@ -43,15 +45,28 @@ REFERENCE_VOLTAGE_ON = 0.8
 REFERENCE_VOLTAGE_OFF = 1.2
 
 
-def post_columns():
+def deck_lines(command):
+    """Arguments of each line of function.sp that starts with command."""
+    found = []
+    for line in DECK.read_text().splitlines():
+        match = re.match(rf"\s*{command}\s+(.*)$", line, re.IGNORECASE)
+        if match:
+            found.append(match.group(1).split())
+    return found
+
+
+def load_post():
     location = importlib.util.spec_from_file_location("function_post", POST)
     module = importlib.util.module_from_spec(location)
     location.loader.exec_module(module)
-    return module.COLUMNS
+    return module
 
 
-# Column names as the deck writes them and the post script reads them
-COLUMNS = post_columns()
+# Column names as function.sp writes them, in the order of its wrdata lines
+WRITTEN = {fields[0]: fields[1:] for fields in deck_lines("wrdata")}
+COLUMNS = dict(zip(["out", "bias", "en", "bias_voltage", "supply_current", "bias_current"],
+                   WRITTEN.get("function.txt", [])))
+AC_COLUMNS = dict(zip(["out", "source"], WRITTEN.get("function_ac.txt", [])))
 
 
 def waveforms(output_amplitude=0.1, before=BIAS_BEFORE, final=BIAS_FINAL, tau=BIAS_TAU,
@@ -80,6 +95,15 @@ def write_function(path, time, columns, leave_out=None):
     names = ["time"] + [COLUMNS[key] for key in columns if key != leave_out]
     data = np.column_stack([time] + [values for key, values in columns.items() if key != leave_out])
     np.savetxt(path, data, fmt="% .10e", header=" ".join(names), comments=" ")
+
+
+def write_ac(path, frequency, output, source, names=None):
+    """Write the layout that ngspice wrdata gives for two complex vectors."""
+    names = names or [AC_COLUMNS["out"], AC_COLUMNS["source"]]
+    header = ["frequency"] + [name for name in names for _ in range(2)]
+    rows = [[at, np.real(out), np.imag(out), np.real(src), np.imag(src)]
+            for at, out, src in zip(frequency, output, source)]
+    np.savetxt(path, np.array(rows), fmt="% .10e", header=" ".join(header), comments=" ")
 
 
 def run_post(folder, supply=SUPPLY):
@@ -282,17 +306,63 @@ def test_raw_timepoints():
         enable.measure(time, columns, TONE, SOURCE_AMPLITUDE, SUPPLY)
 
 
+# Small-signal gain
+
+def test_ac_gain():
+    print("small-signal gain from known phasors")
+    # 2 |0.3 + 0.4j| / 0.5 = 2, 6.0206 dB, and the source's phase does not count
+    assert enable.ac_gain_db([4e9], [0.3 + 0.4j], [0.5], TONE) == pytest.approx(6.0206, abs=1e-4)
+    assert enable.ac_gain_db([4e9], [0.3 + 0.4j], [0.5j], TONE) == pytest.approx(6.0206, abs=1e-4)
+
+    # The tone is picked out of a sweep, not its neighbours
+    frequency = [3.9e9, 4e9, 4.1e9]
+    assert enable.ac_gain_db(frequency, [1, 5, 1], [1, 1, 1], TONE) == pytest.approx(20.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("frequency, output, source, message", [
+    ([3.9e9, 4.1e9], [5, 5], [1, 1], "no point at 4 GHz"),
+    ([4e9], [5], [0], "zero"),
+    ([4e9], [0], [1], "zero"),
+    ([4e9, 4e9], [5, 5], [1, 1], "does not rise"),
+    ([], [], [], "no frequency points"),
+])
+def test_ac_gain_bad_sweep(frequency, output, source, message):
+    print(f"small-signal gain: {message}")
+    with pytest.raises(MeasurementError, match=message):
+        enable.ac_gain_db(frequency, output, source, TONE)
+
+
+# Deck against post script
+
+def test_deck_columns():
+    print("columns written by function.sp against those function_post.py reads")
+    post = load_post()
+    assert sorted(WRITTEN) == ["function.txt", "function_ac.txt"]
+    assert len(WRITTEN["function.txt"]) == len(COLUMNS) == 6
+    assert len(WRITTEN["function_ac.txt"]) == len(AC_COLUMNS) == 2
+    assert post.COLUMNS == COLUMNS
+    assert post.AC_COLUMNS == AC_COLUMNS
+
+    print("vectors linearized before wrdata")
+    assert deck_lines("linearize") == [WRITTEN["function.txt"]]
+
+
 # function_post.py
 
-def test_post(tmp_path):
-    print("function_post.py on known waveforms")
+@pytest.mark.parametrize("small_signal_db", [20.5, 19.7])
+def test_post(tmp_path, small_signal_db):
+    print(f"function_post.py on known waveforms, small-signal gain {small_signal_db:g} dB")
     time, columns = waveforms()
     write_function(tmp_path / "function.txt", time, columns)
+    # A source of 0.5 V at 180 degrees and the output that gives small_signal_db
+    output = 0.25 * 10 ** (small_signal_db / 20) * np.exp(0.7j)
+    write_ac(tmp_path / "function_ac.txt", [TONE], [output], [-0.5])
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
-    assert list(figures) == ["gain_db", "settle_ns", "power_mw", "off_ua"]
+    assert list(figures) == ["gain_db", "gain_vs_s21_db", "settle_ns", "power_mw", "off_ua"]
     assert figures["gain_db"] == pytest.approx(20.0, abs=1e-4)
+    assert figures["gain_vs_s21_db"] == pytest.approx(abs(small_signal_db - 20.0), abs=1e-4)
     assert figures["settle_ns"] == pytest.approx(1e9 * BIAS_TAU * math.log(100), abs=0.011)
     assert figures["power_mw"] == pytest.approx(4.88, abs=1e-4)
     assert figures["off_ua"] == pytest.approx(0.35, abs=1e-4)
@@ -324,4 +394,25 @@ def test_post_without_file(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "function.txt: file not found" in result.stderr
+    assert result.stdout == ""
+
+
+def test_post_without_ac_file(tmp_path):
+    print("function_post.py with no function_ac.txt")
+    time, columns = waveforms()
+    write_function(tmp_path / "function.txt", time, columns)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "function_ac.txt: file not found" in result.stderr
+    assert result.stdout == ""
+
+
+def test_post_ac_without_source(tmp_path):
+    print("function_post.py with function_ac.txt lacking the source")
+    time, columns = waveforms()
+    write_function(tmp_path / "function.txt", time, columns)
+    write_ac(tmp_path / "function_ac.txt", [TONE], [5], [1], names=[AC_COLUMNS["out"], "v(rfin)"])
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert f"no column {AC_COLUMNS['source']}" in result.stderr
     assert result.stdout == ""

@@ -24,6 +24,19 @@ GRID = np.array([3.0, 3.2, 3.6, 4.0, 4.4, 4.7, 5.0]) * 1e9
 
 LOCKED_FIGURES = ["s21_min_db", "s11_max_db", "s12_max_db", "k_min", "delta_max", "s21_4ghz_db",
                   "rezin_3g168_ohm", "rezin_4g_ohm", "rezin_4g752_ohm", "rezin_min_ohm"]
+POST_FIGURES = LOCKED_FIGURES + ["input_resonance_ghz", "input_loop_q"]
+
+# Input loop search band and the grid of the sparam bench
+SEARCH = (2e9, 6e9)
+CENTRE = 4e9
+BENCH_GRID = np.linspace(0.1e9, 12e9, 2976)
+
+
+def from_input_impedance(frequency, impedance):
+    impedance = np.asarray(impedance, dtype=complex)
+    s11 = (impedance - 50) / (impedance + 50)
+    size = len(frequency)
+    return sparams.two_port(frequency, s11, np.full(size, 2 + 0j), np.full(size, 0.01 + 0j), np.zeros(size))
 
 
 def flat(frequency, s11, s21, s12, s22):
@@ -99,6 +112,125 @@ def test_k_above_one_with_delta_above_one():
     network = flat([3e9, 4e9, 5e9], 0.5j, 4, 0.2, 0.5j)
     assert sparams.k_min(network, 3e9, 5e9).value == pytest.approx(1.0015625, abs=1e-9)
     assert sparams.delta_max(network, 3e9, 5e9).value == pytest.approx(1.05, abs=1e-9)
+
+
+def test_mu_known_two_ports():
+    print("mu of the matched pad and of potentially unstable two-ports")
+    # Matched pad: mu = 1 / |S12 S21| = 2
+    half = 1 / np.sqrt(2)
+    assert sparams.mu_factor(flat([4e9], 0, half, half, 0)) == pytest.approx([2.0], abs=1e-12)
+
+    # S11 = S22 = 0.5, S21 = 4, S12 = 0.2, delta = -0.55:
+    # mu = 0.75 / (|0.5 + 0.55 * 0.5| + 0.8) = 0.75 / 1.575
+    assert sparams.mu_factor(flat([4e9], 0.5, 4, 0.2, 0.5)) == pytest.approx([0.75 / 1.575], abs=1e-12)
+
+    # K = 1.0016 yet |delta| = 1.05: mu = 0.75 / (|0.5j - 1.05 * 0.5j| + 0.8) = 0.75 / 0.825,
+    # below 1 as it must be. Leaving out the conjugate would give 0.75 / 1.825.
+    assert sparams.mu_factor(flat([4e9], 0.5j, 4, 0.2, 0.5j)) == pytest.approx([0.75 / 0.825], abs=1e-12)
+
+
+def test_mu_uses_the_input_reflection():
+    print("mu with unequal port reflections")
+    # S11 = 0.6, S22 = 0.2, S21 = 2, S12 = 0.05, delta = 0.02:
+    # mu = 0.64 / (0.188 + 0.1) = 2.2222, while the other port's mu' is 0.96 / 0.696 = 1.3793
+    assert sparams.mu_factor(flat([4e9], 0.6, 2, 0.05, 0.2)) == pytest.approx([0.64 / 0.288], abs=1e-12)
+    assert sparams.mu_factor(flat([4e9], 0.2, 2, 0.05, 0.6)) == pytest.approx([0.96 / 0.696], abs=1e-12)
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_mu_min_at_either_end(end):
+    print(f"mu minimum at the {end} end")
+    # S11 = S22 = 0 and S12 = 0.1 give mu = 1 / (0.1 |S21|): 2 at |S21| = 5,
+    # and 1.11 outside the band at |S21| = 9
+    inside = [5, 4, 3, 2, 1] if end == "low" else [1, 2, 3, 4, 5]
+    network = flat(GRID, 0, [9] + inside + [9], 0.1, 0)
+    assert sparams.mu_min(network, *BAND) == (pytest.approx(2.0, abs=1e-12), 3.2e9 if end == "low" else 4.7e9)
+
+
+def test_mu_without_transmission():
+    print("mu of a matched two-port with no transmission")
+    network = flat([3e9, 4e9, 5e9], 0, 0, 0, 0)
+    with pytest.raises(MeasurementError, match="mu is not finite"):
+        sparams.mu_min(network, 3e9, 5e9)
+
+
+# Input loop
+
+def series_rlc(frequency, resistance, inductance, capacitance):
+    omega = 2 * np.pi * np.asarray(frequency)
+    return resistance + 1j * omega * inductance + 1 / (1j * omega * capacitance)
+
+
+def test_series_rlc_loop():
+    print("series RLC input loop")
+    # 5 nH and 0.32 pF resonate at 3.9789 GHz. With 30 ohm in the loop and the
+    # 50 ohm source, Q = w0 L / 80 ohm = 1.5625 and dX/dw = 2 L = 10 nH.
+    inductance, capacitance = 5e-9, 0.32e-12
+    omega = 1 / np.sqrt(inductance * capacitance)
+    assert omega / (2 * np.pi) == pytest.approx(3.97887e9, rel=1e-6)
+    network = from_input_impedance(BENCH_GRID, series_rlc(BENCH_GRID, 30, inductance, capacitance))
+    loop = sparams.input_resonance(network, *SEARCH, CENTRE)
+    assert loop.frequency == pytest.approx(omega / (2 * np.pi), rel=1e-6)
+    assert loop.q == pytest.approx(omega * inductance / 80, rel=1e-5)
+    assert loop.q == pytest.approx(1.5625, rel=1e-5)
+    assert loop.resistance == pytest.approx(30, abs=1e-6)
+    assert loop.slope == pytest.approx(2 * inductance, rel=1e-5)
+
+
+def test_loop_on_a_coarse_grid():
+    print("series RLC input loop on a 0.1 GHz grid")
+    # Linear interpolation between points 0.1 GHz apart moves the resonance
+    # by under 1 MHz, and the slope is good to second order in the step.
+    frequency = np.linspace(0.1e9, 12e9, 120)
+    network = from_input_impedance(frequency, series_rlc(frequency, 10, 2e-9, 0.8e-12))
+    loop = sparams.input_resonance(network, *SEARCH, CENTRE)
+    assert loop.frequency == pytest.approx(3.97887e9, abs=1e6)
+    assert loop.q == pytest.approx(2.5e10 * 2e-9 / 60, rel=2e-3)
+
+
+@pytest.mark.parametrize("roots, picked", [((3.6e9, 4.4e9, 5.0e9), 3.6e9), ((3.0e9, 3.5e9, 4.3e9), 4.3e9)])
+def test_loop_nearest_rising_crossing(roots, picked):
+    print(f"two rising crossings, {picked / 1e9:g} GHz the nearer")
+    # X = k (f - fa)(f - fb)(f - fc) rises through zero at fa and fc and falls at fb.
+    # dX/dw = (1 / 2 pi) dX/df, so Q = f0 (dX/df) / (2 Rt), with Rt = 90 ohm.
+    scale = 1e-25
+    first, middle, last = roots
+    reactance = scale * (BENCH_GRID - first) * (BENCH_GRID - middle) * (BENCH_GRID - last)
+    network = from_input_impedance(BENCH_GRID, 40 + 1j * reactance)
+    others = [root for root in roots if root != picked]
+    derivative = scale * (picked - others[0]) * (picked - others[1])
+    loop = sparams.input_resonance(network, *SEARCH, CENTRE)
+    assert loop.frequency == pytest.approx(picked, rel=1e-6)
+    assert loop.q == pytest.approx(picked * derivative / 180, rel=1e-4)
+
+
+@pytest.mark.parametrize("impedance, message", [
+    (lambda f: 40 + 1j * (4e9 - f) * 1e-8, "does not rise through zero"),
+    (lambda f: series_rlc(f, 40, 1e-9, 10e-12), "does not rise through zero"),
+    (lambda f: series_rlc(f, -60, 5e-9, 0.32e-12), "no Q"),
+])
+def test_loop_without_resonance(impedance, message):
+    print(f"input loop: {message}")
+    network = from_input_impedance(BENCH_GRID, impedance(BENCH_GRID))
+    with pytest.raises(MeasurementError, match=message):
+        sparams.input_resonance(network, *SEARCH, CENTRE)
+
+
+def test_loop_with_open_input():
+    print("input loop with S11 = 1 at one point")
+    size = BENCH_GRID.size
+    s11 = np.where(np.abs(BENCH_GRID - 5e9) < 2e6, 1, 0.2)
+    network = sparams.two_port(BENCH_GRID, s11, np.full(size, 2), np.full(size, 0.01), np.zeros(size))
+    with pytest.raises(MeasurementError, match="Zin is not finite"):
+        sparams.input_resonance(network, *SEARCH, CENTRE)
+
+
+def test_loop_beyond_sweep():
+    print("input loop search wider than the sweep")
+    frequency = np.linspace(3e9, 5e9, 101)
+    network = from_input_impedance(frequency, series_rlc(frequency, 30, 5e-9, 0.32e-12))
+    with pytest.raises(MeasurementError, match="does not cover"):
+        sparams.input_resonance(network, *SEARCH, CENTRE)
 
 
 def test_input_resistance():
@@ -210,13 +342,25 @@ def test_ngspice_pad(tmp_path):
     assert sparams.delta_max(network, 0.1e9, 12e9).value == pytest.approx(0.5, abs=1e-4)
     assert sparams.rezin_min(network, 0.1e9, 12e9).value == pytest.approx(50, abs=1e-3)
 
+    # A resistive input has no loop resonance, so the post script gives no figures
     print("sparam_post.py on the pad")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "no series resonance" in result.stderr
+    assert result.stdout == ""
+
+
+def test_ngspice_loop(tmp_path):
+    print("ngspice .sp of a series LC loop ahead of the pad")
+    run_ngspice(CASES / "sparam_loop.sp", tmp_path)
+
+    print("sparam_post.py on the loop")
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    assert list(figures) == LOCKED_FIGURES
-    assert figures["s21_min_db"] == pytest.approx(-3.0103, abs=1e-3)
-    assert figures["s21_4ghz_db"] == pytest.approx(-3.0103, abs=1e-3)
+    assert list(figures) == POST_FIGURES
+    assert figures["input_resonance_ghz"] == pytest.approx(2.5e10 / (2 * np.pi) / 1e9, abs=1e-4)
+    assert figures["input_loop_q"] == pytest.approx(1.0, abs=1e-3)
     assert figures["k_min"] == pytest.approx(1.25, abs=1e-4)
     assert figures["delta_max"] == pytest.approx(0.5, abs=1e-4)
     for name in ("rezin_3g168_ohm", "rezin_4g_ohm", "rezin_4g752_ohm", "rezin_min_ohm"):

@@ -6,13 +6,15 @@ CONFIG := signoff/lna.toml
 BENCHES := op sparam noise twotone function
 
 include mk/xschem.mk
+include mk/layout.mk
+include mk/extra.mk
 
 .PHONY: all typical op test check pending clean
 
 all: typical
 
 # run every bench at the typical corner
-typical: netlists
+typical: netlists layout
 	@mkdir -p build/typical
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench, typical corner"; \
@@ -21,15 +23,18 @@ typical: netlists
 	done
 	@$(PYTHON) scripts/typical_table.py build/typical $(BENCHES)
 
-op: netlists
+# run op on the extracted core, then devices on the schematic
+op: netlists layout
 	@$(SIGNOFF) sim $(CONFIG) op --corner tt
+	@$(SIGNOFF) sim $(CROSSINGS) devices --corner tt --schematic
 
 test:
 	$(PYTHON) -m pytest -v tests
 
 # the project's test command
-check: netlists test
+check: netlists layout test
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/lna_core.toml
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

@@ -1,10 +1,9 @@
 * masthead-lna
 
 .include lna_coil.spice
-.include lna_core.spice
 
 * coil values
-.param lna_lg=3.64n lna_ls=0.67n lna_li=0.9n lna_lout=4.73n
+.param lna_lg=3.54n lna_ls=0.47n lna_li=0.45n lna_lout=5.1n
 
 .subckt lna rfin rfout en ibias vdd vss
 

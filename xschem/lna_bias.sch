@@ -29,56 +29,57 @@ C {lab_pin.sym} 120 -370 2 0 {name=l9 sig_type=std_logic lab=d4}
 C {lab_pin.sym} 120 -400 2 0 {name=l10 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -400 0 0 {name=M4
 l=0.2u
-w=2.2u
+w=4.2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {2.2 um, L 0.2 um, gate on vcas
+T {4.2 um, L 0.2 um, gate on vcas
 holds M3's drain at V(drain1)
-1.3 times M2's width per unit
+1.5 times M2's width per unit
 current, since it runs at a
 lower Vds than M2} 160 -420 0 0 0.25 0.25 {}
 C {lab_pin.sym} 120 -330 2 0 {name=l11 sig_type=std_logic lab=d4}
 C {lab_pin.sym} 120 -270 2 0 {name=l12 sig_type=std_logic lab=d3}
 C {sg13g2_pr/rppd.sym} 120 -300 0 0 {name=Rli
-w=2e-6
-l=1.15e-6
+w=2.8e-6
+l=0.5e-6
 model=rppd
 body=vss
 b=0
 m=1
 spiceprefix=X}
-T {2 x 1.15 um, about 185 ohm
-82 times the series R of Li} 160 -320 0 0 0.25 0.25 {}
+T {2.8 x 0.5 um, about 71 ohm
+64 times the series R of Li} 160 -320 0 0 0.25 0.25 {}
 C {lab_pin.sym} 120 -230 2 0 {name=l13 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 80 -200 0 0 {name=l14 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 120 -170 2 0 {name=l15 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 120 -200 2 0 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=M3
 l=0.13u
-w=2.8u
+w=3.6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 T {one finger of M1
-mirror ratio 1:82} 160 -220 0 0 0.25 0.25 {}
+mirror ratio 1:64} 160 -220 0 0 0.25 0.25 {}
 C {lab_pin.sym} 120 -130 2 0 {name=l17 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 120 -70 2 0 {name=l18 sig_type=std_logic lab=s3b}
 C {sg13g2_pr/rppd.sym} 120 -100 0 0 {name=Rls
-w=2e-6
-l=0.58e-6
+w=5.7e-6
+l=0.5e-6
 model=rppd
 body=vss
 b=0
 m=1
 spiceprefix=X}
-T {2 x 0.58 um, about 110 ohm
-with Msw, 82 times the
-series R of Ls} 160 -120 0 0 0.25 0.25 {}
+T {5.7 x 0.5 um, about 35 ohm
+with Msw, 15 ohm under 64 times
+the series R of Ls, which centres
+the ratio error over the supply range} 160 -120 0 0 0.25 0.25 {}
 C {lab_pin.sym} 120 -30 2 0 {name=l19 sig_type=std_logic lab=s3b}
 C {lab_pin.sym} 80 0 0 0 {name=l20 sig_type=std_logic lab=en}
 C {lab_pin.sym} 120 30 2 0 {name=l21 sig_type=std_logic lab=vss}

@@ -6,13 +6,14 @@ S {}
 E {}
 T {Common-source input stage} -40 -220 0 0 0.4 0.4 {}
 T {57.6 x 57.6 um, 5.0 pF
-DC block, ten times Ct} -60 -100 0 0 0.25 0.25 {}
-T {7.35 x 7.35 um, 0.08 pF
+DC block, ten times Ct
+bottom plate on g1, top plate on gate} -60 -100 0 0 0.25 0.25 {}
+T {4.9 x 4.9 um, 0.04 pF
 trims Ct = Cgs1 + Cex
 for Re(Zin) = gm1 Ls / Ct
-and an input loop Q near 0.75} 240 140 0 0 0.25 0.25 {}
-T {82 fingers of 2.8 um
-gm1 59 mS at 6.4 mA
+top plate on g1, bottom plate on source} 240 140 0 0 0.25 0.25 {}
+T {64 fingers of 3.6 um
+64 times M3, 6.4 mA from 100 uA
 Cgs1 gives most of Ct} 440 40 0 0 0.25 0.25 {}
 N -40 0 110 0 {lab=gate}
 N 170 0 300 0 {lab=g1}
@@ -28,8 +29,8 @@ N 420 -80 680 -80 {lab=drain1}
 N 420 0 680 0 {lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M1
 l=0.13u
-w=229.6u
-ng=82
+w=230.4u
+ng=64
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -42,8 +43,8 @@ m=1
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 300 60 0 0 {name=Cex
 model=cap_cmim
-w=7.35e-6
-l=7.35e-6
+w=4.9e-6
+l=4.9e-6
 m=1
 spiceprefix=X}
 C {ipin.sym} -40 0 0 0 {name=p1 lab=gate}

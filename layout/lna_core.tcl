@@ -1,0 +1,819 @@
+# masthead-lna core layout
+
+# device sizes (um), w per finger
+set cs_w 3.6
+set cs_l 0.13
+set cs_fingers 64
+set dummy_fingers 2
+set cg_w 3.2
+set cg_l 0.2
+set cg_fingers 56
+# contact cover of the M1 and M2 fingers (%)
+# Side-by-side Metal1 strips set most of the drain-to-source coupling, so the contacts stop
+# short of the finger ends, where the salicided diffusion carries the current.
+set cs_cover 75
+set cg_cover 60
+set m4_w 4.2
+set m4_l 0.2
+set msw_w 5
+set msw_fingers 4
+set switch_l 0.13
+set mswn_w 2
+set mswp_w 4
+set mpd_w 1
+set minvn_w 1
+set minvp_w 2
+set cin_side 57.6
+set cex_side 4.9
+set cout_side 20
+set ccas_side 52
+set cvb_side 25.8
+set cdec_side 57.7
+set rdamp_w 2
+set rdamp_l 11.4
+set rcas_w 1
+set rcas_l 7.7
+set rfeed_w 1
+set rfeed_l 6.66
+set rli_w 2.8
+set rli_l 0.5
+set rls_w 5.7
+set rls_l 0.5
+set rdec_w 20
+set rdec_l 0.5
+
+# floor plan (um)
+set band_top 28.5
+set mim_gap 1.0
+set ring_bottom 16.6
+set bus_bottom 17.6
+set vb_track 3.4
+set logic_y 7.0
+set vcas_track 6.7
+set res_gap 0.55
+set vdd_rail_top 1.9
+
+# check the MIM limits of the kit deck (side 75 um, MIM.g area 5,625 um2)
+proc check_mims {sides} {
+    foreach side $sides {
+        if {$side > 75 || $side * $side > 5625} {
+            error "lna_core: a MIM of $side um is over the kit's limit"
+        }
+    }
+}
+check_mims [list $cin_side $cex_side $cout_side $ccas_side $cvb_side $cdec_side]
+
+set project [file normalize [file join [file dirname [info script]] ..]]
+if {[info exists env(LAYOUT_BUILD)]} {
+    set out_dir [file normalize $env(LAYOUT_BUILD)]
+} else {
+    set out_dir [file join $project build layout]
+}
+file mkdir $out_dir
+
+# helpers
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+set cuts {}
+set via_metals {
+    via1 {metal1 metal2 0.06 0.06}
+    via2 {metal2 metal3 0.06 0.06}
+    via3 {metal3 metal4 0.06 0.06}
+    via4 {metal4 metal5 0.06 0.06}
+    via5 {metal5 metal6 0.0 0.35}
+    psc {psubdiff metal1 0.12 0.06}
+    nsc {nsubdiff metal1 0.12 0.06}
+}
+
+# Cuts are painted after all metal, because metal painted later erases a contact.
+proc via {type x1 y1 x2 y2} {
+    global cuts via_metals
+    lassign [dict get $via_metals $type] lower upper lower_margin upper_margin
+    rect $lower [- $x1 $lower_margin] [- $y1 $lower_margin] [+ $x2 $lower_margin] [+ $y2 $lower_margin]
+    rect $upper [- $x1 $upper_margin] [- $y1 $upper_margin] [+ $x2 $upper_margin] [+ $y2 $upper_margin]
+    lappend cuts [list $type $x1 $y1 $x2 $y2]
+}
+
+proc cut {type x1 y1 x2 y2} {
+    global cuts
+    lappend cuts [list $type $x1 $y1 $x2 $y2]
+}
+
+proc stack {from to x1 y1 x2 y2} {
+    for {set level $from} {$level < $to} {incr level} {
+        via via$level $x1 $y1 $x2 $y2
+    }
+}
+
+proc paint_cuts {} {
+    global cuts
+    foreach order {psc nsc via1 via2 via3 via4 via5} {
+        foreach item $cuts {
+            lassign $item type x1 y1 x2 y2
+            if {$type eq $order} {
+                rect $type $x1 $y1 $x2 $y2
+            }
+        }
+    }
+}
+
+proc + {a b} {expr {$a + $b}}
+proc - {a b} {expr {$a - $b}}
+proc / {a b} {expr {$a / $b}}
+
+proc require {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        error "lna_core: $message"
+    }
+}
+
+proc place {name cell x y args} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    box position [snap $x]um [snap $y]um
+    magic::gencell sg13g2::$cell $name {*}$args
+    select cell $name
+    set bbox [box values]
+    select clear
+    return $bbox
+}
+
+proc tie {x1 y1 x2 y2} {
+    via psc $x1 $y1 $x2 $y2
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    label $name c $layer
+    port make
+}
+
+# MOS geometry from the generator, relative to the cell's lower left
+proc mos_pitch {l} {expr {$l + 0.38}}
+proc mos_width {l nf} {expr {$nf * ($l + 0.38) + 0.3}}
+
+# Return strip centres, strip bottom and top, and the gate bar's y span.
+# A cell drawn with botc 1 topc 0 has its gate bar below the fingers.
+# A cover under 100 (the generator's diffcov) shortens the strips about their centre.
+proc mos_geometry {bbox type w l nf {gate_side top} {cover 100}} {
+    lassign $bbox x y
+    set offset [expr {$type eq "pmos" ? 0.31 : 0.0}]
+    set diff_bottom [expr {$type eq "pmos" ? 0.31 : 0.18}]
+    if {$gate_side eq "bottom"} {
+        set diff_bottom 0.37
+    }
+    set pitch [mos_pitch $l]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$x + $offset + 0.15 + $k * $pitch}]
+    }
+    set half [expr {($w - 0.14) * $cover / 200.0 - 0.065}]
+    set strip_bottom [expr {$y + $diff_bottom + $w / 2.0 - $half}]
+    set strip_top [expr {$y + $diff_bottom + $w / 2.0 + $half}]
+    if {$gate_side eq "bottom"} {
+        set gate_bottom [+ $y 0.005]
+    } else {
+        set gate_bottom [expr {$y + $diff_bottom + $w + 0.075}]
+    }
+    set gate_top [+ $gate_bottom 0.29]
+    return [list $strips $strip_bottom $strip_top $gate_bottom $gate_top]
+}
+
+# Resistor outline and heads (Metal2) from the cell's origin, the centre of its box
+proc res_geometry {bbox w l} {
+    lassign $bbox x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    set half [expr {$w / 2.0 - 0.07}]
+    set head [expr {$l / 2.0}]
+    set outline [list [- $x [+ [/ $w 2.0] 0.74]] [- $y [+ $head 1.17]] [+ $x [+ [/ $w 2.0] 0.74]] [+ $y [+ $head 1.17]]]
+    set bottom [list [- $x $half] [- $y [+ $head 0.425]] [+ $x $half] [- $y [+ $head 0.055]]]
+    set top [list [- $x $half] [+ $y [+ $head 0.055]] [+ $x $half] [+ $y [+ $head 0.425]]]
+    return [list $outline $bottom $top]
+}
+
+# Extend a Metal2 strip between two heights.
+proc strip_to {x y_from y_to} {
+    set lo [expr {min($y_from, $y_to)}]
+    set hi [expr {max($y_from, $y_to)}]
+    rect metal2 [- $x 0.1] $lo [+ $x 0.1] $hi
+}
+
+# Join a Metal1 strip to a Metal2 patch between two heights.
+proc strip_via {x y1 y2} {
+    rect metal2 [- $x 0.1] [- $y1 0.05] [+ $x 0.1] [+ $y2 0.05]
+    cut via1 [- $x 0.1] $y1 [+ $x 0.1] $y2
+}
+
+# Return the via spans at the low (source) and high (drain) ends of a strip.
+proc via_spans {bottom top} {
+    set length [expr {($top - $bottom - 0.3) / 2.0}]
+    require {$length >= 0.6} "strips from $bottom to $top um are too short for two via spans"
+    return [list $bottom [+ $bottom $length] [- $top $length] $top]
+}
+
+# Stack a Metal1 strip up to Metal4 between two heights.
+proc strip_stack {x y1 y2} {
+    strip_via $x $y1 $y2
+    rect metal3 [- $x 0.1] [- $y1 0.05] [+ $x 0.1] [+ $y2 0.05]
+    cut via2 [- $x 0.1] $y1 [+ $x 0.1] $y2
+    cut via3 [- $x 0.1] $y1 [+ $x 0.1] $y2
+}
+
+load lna_core
+box 0 0 0 0
+
+# input stage row: dummy, M1 half, M3, M1 half, dummy
+set row_x 11.5
+set row_y 21.5
+set gap 0.21
+set x $row_x
+set row {}
+require {$cs_fingers % 2 == 0} "M1 needs an even finger count for its two halves"
+set cs_half_fingers [expr {$cs_fingers / 2}]
+# M1 takes its via1 from the strip loop below.
+set cs_options [list viasrc 0 viadrn 0 diffcov $cs_cover]
+foreach {name fingers options} [list dummy_left $dummy_fingers {} m1_left $cs_half_fingers $cs_options m3 1 {} m1_right $cs_half_fingers $cs_options dummy_right $dummy_fingers {}] {
+    set bbox [place $name sg13_lv_nmos $x $row_y w $cs_w l $cs_l nf $fingers guard 0 conn_gates 1 botc 0 topc 1 {*}$options]
+    set cover [expr {[dict exists $options diffcov] ? [dict get $options diffcov] : 100}]
+    dict set row $name [mos_geometry $bbox nmos $cs_w $cs_l $fingers top $cover]
+    set x [expr {[lindex $bbox 2] + $gap}]
+}
+set row_end [- $x $gap]
+
+# input stage ring
+set ring_left [- $row_x 1.6]
+set ring_right [+ $row_end 1.0]
+tie $ring_left $ring_bottom $ring_right [+ $ring_bottom 0.6]
+set cs_ring_top [+ [lindex [dict get $row m3] 4] 0.655]
+# Wider fingers than the band allows lift the MIM rows.
+set band_top [expr {max($band_top, $cs_ring_top + 1.6)}]
+tie $ring_left $cs_ring_top $ring_right [+ $cs_ring_top 0.6]
+tie $ring_left $ring_bottom [+ $ring_left 0.6] [+ $cs_ring_top 0.6]
+tie [- $ring_right 0.6] $ring_bottom $ring_right [+ $cs_ring_top 0.6]
+
+# tie the dummies to vss
+foreach name {dummy_left dummy_right} {
+    lassign [dict get $row $name] strips strip_bottom strip_top gate_bottom gate_top
+    rect metal2 [- [lindex $strips 0] 0.1] $gate_bottom [+ [lindex $strips end] 0.1] $gate_top
+    foreach centre $strips {
+        strip_to $centre $ring_bottom $gate_bottom
+        cut via1 [- $centre 0.1] [+ $ring_bottom 0.1] [+ $centre 0.1] [+ $ring_bottom 0.5]
+    }
+}
+
+# M1 source bus under the row, open below M3
+set bus_top [- $row_y 0.2]
+lassign [dict get $row m3] m3_strips
+set m3_drain [lindex $m3_strips 0]
+set m3_source [lindex $m3_strips 1]
+lassign [dict get $row m1_left] left_strips strip_bottom strip_top gate_bottom gate_top
+lassign [dict get $row m1_right] right_strips
+set bus_left [- [lindex $left_strips 1] 0.1]
+set bus_right [+ [lindex $right_strips end] 0.1]
+foreach {x1 x2} [list $bus_left [- $m3_drain 0.4] [+ $m3_source 0.4] $bus_right] {
+    rect metal2 $x1 $bus_bottom $x2 $bus_top
+    via via2 [+ $x1 0.1] [+ $bus_bottom 0.1] [- $x2 0.1] [- $bus_top 0.1]
+}
+rect metal3 0 $bus_bottom $bus_right $bus_top
+via via3 0.3 [+ $bus_bottom 0.1] [- $bus_right 0.1] [- $bus_top 0.1]
+
+# M1 strips: odd to the source bus, even to the drain bar
+# Source strips take via1 on their lower part and drain strips on their upper part, so the
+# two nets' Metal2 and Metal3 never run side by side. The drain vias stop 0.6 um under the
+# gate bar, to keep the Miller capacitance down and to clear vb's Metal4 at M3's gate.
+set via_top [expr {min($strip_top, $gate_bottom - 0.6)}]
+lassign [via_spans $strip_bottom $via_top] source_low source_high drain_low drain_high
+set drain_bar_bottom [- $drain_low 0.1]
+set drain_bar_top [+ $drain_high 0.1]
+foreach strips [list $left_strips $right_strips] {
+    set k 0
+    foreach centre $strips {
+        if {$k % 2} {
+            strip_to $centre [- $bus_top 0.1] $source_low
+            strip_via $centre $source_low $source_high
+        } else {
+            strip_stack $centre $drain_low $drain_high
+        }
+        incr k
+    }
+}
+
+# drain1 bar over the fingers on Metal4, out past the right dummy to the pin
+set drain1_x [+ $ring_right 0.5]
+rect metal4 [- [lindex $left_strips 0] 0.2] $drain_bar_bottom [+ $drain1_x 2.0] $drain_bar_top
+rect metal4 $drain1_x 0 [+ $drain1_x 2.0] $drain_bar_top
+pin drain1 metal4 $drain1_x 0 [+ $drain1_x 2.0] 1.0
+
+# M3's strips and gate
+lassign [dict get $row m3] m3_strips m3_strip_bottom m3_strip_top m3_gate_bottom m3_gate_top
+set m3_gate [expr {($m3_drain + $m3_source) / 2.0}]
+
+# g1 over the gate bars of each half, up to Cin's bottom plate
+# The halves join through the plate, because M3's gate (vb) leaves upward between them.
+set g1_left [- [lindex $left_strips 0] 0.2]
+set g1_right [+ $row_end 4.0]
+rect metal3 $g1_left $gate_bottom [+ [lindex $left_strips end] 0.1] [+ $gate_bottom 1.0]
+rect metal3 [- [lindex $right_strips 0] 0.1] $gate_bottom $g1_right [+ $gate_bottom 1.0]
+set straps_per_half 3
+foreach strips [list $left_strips $right_strips] {
+    cut via2 [lindex $strips 0] [+ $gate_bottom 0.045] [lindex $strips end] [- $gate_top 0.045]
+    set first [- [lindex $strips 0] 0.1]
+    set pitch [expr {([lindex $strips end] - 2.0 - $first) / ($straps_per_half - 1)}]
+    for {set strap 0} {$strap < $straps_per_half} {incr strap} {
+        set x [expr {$first + $strap * $pitch}]
+        via via3 [+ $x 0.1] [+ $gate_bottom 0.4] [+ $x 1.9] [+ $gate_bottom 0.9]
+        rect metal4 $x [+ $gate_bottom 0.34] [+ $x 2.0] [+ $band_top 0.41]
+        via via4 [+ $x 0.1] [+ $band_top 0.05] [+ $x 1.9] [+ $band_top 0.35]
+    }
+}
+
+# vb from M3's gate bar down a Metal5 riser, over the drain1 and source straps
+# The via2 cut region is 0.2 um tall: at 0.19 um Magic draws no cut.
+set riser_x $m3_gate
+set cut_y1 [+ $m3_gate_bottom 0.045]
+set cut_y2 [- $m3_gate_top 0.045]
+# A lone gate bar is under Metal2's minimum area (M2.d), so it is lengthened.
+rect metal2 $m3_drain $m3_gate_bottom $m3_source [+ $m3_gate_top 0.2]
+foreach layer {metal3 metal4} {
+    rect $layer [- $riser_x 0.25] [- $cut_y1 0.06] [+ $riser_x 0.25] [+ $cut_y2 0.06]
+}
+foreach type {via2 via3 via4} {
+    cut $type [- $riser_x 0.1] $cut_y1 [+ $riser_x 0.1] $cut_y2
+}
+rect metal5 [- $riser_x 0.2] [- $logic_y 1.2] [+ $riser_x 0.2] [+ $cut_y2 0.06]
+
+# Cin: bottom plate (Metal5) on g1, top plate (TopMetal1) on gate.
+# The bottom plate's substrate capacitance then sits beside Cgs1, where the Cex retune
+# takes it up, and not on the gate pin ahead of the DC block.
+set cin_x [- [expr {($row_x + $row_end) / 2.0}] [expr {($cin_side + 1.2) / 2.0}]]
+set cin [place cin cap_cmim $cin_x $band_top w $cin_side l $cin_side wmax 75 lmax 75]
+lassign $cin cin_x1 cin_y1 cin_x2 cin_y2
+pin gate metal6 0 [+ $cin_y1 20.0] [+ $cin_x1 1.0] [+ $cin_y1 30.0]
+
+# Cex: top plate on g1, bottom plate on source.
+# Its top edge stays put, so a retuned Cex grows down over the source bus.
+set cex_bottom [- $band_top [+ 3.45 [+ $cex_side 1.2]]]
+require {$cex_bottom >= 5.0} "Cex of $cex_side um does not fit beside the input row"
+set cex [place cex cap_cmim 0.8 $cex_bottom w $cex_side l $cex_side]
+lassign $cex cex_x1 cex_y1 cex_x2 cex_y2
+rect metal5 $cex_x1 [- $cex_y1 2.2] $cex_x2 [+ $cex_y1 0.3]
+rect metal4 0 [- $cex_y1 2.2] [- $cex_x2 0.6] $bus_top
+via via4 [+ $cex_x1 0.1] [- $cex_y1 2.1] [- $cex_x2 0.7] [- $cex_y1 0.3]
+rect metal6 [+ $cex_x1 0.8] [- $cex_y2 1.0] [- $cex_x2 0.8] [- $band_top 0.9]
+via via5 [+ $cex_x1 1.2] [- $band_top 2.3] [- $cex_x2 1.2] [- $band_top 1.35]
+rect metal5 $cex_x1 [- $band_top 2.4] $cex_x2 [+ $band_top 0.3]
+pin source metal4 0 $bus_bottom 1.0 $bus_top
+
+# Rfeed: vb at the bottom head, g1 at the top head
+set rfeed [place rfeed rhigh [+ $drain1_x 3.0] $ring_bottom w $rfeed_w l $rfeed_l bar 0]
+lassign [res_geometry $rfeed $rfeed_w $rfeed_l] rfeed rfeed_bottom rfeed_top
+lassign $rfeed_top x1 y1 x2 y2
+rect metal2 [- $drain1_x 0.5] $y1 $x2 $y2
+rect metal2 [- $drain1_x 0.5] $y1 [- $drain1_x 0.1] [+ $gate_top 0.3]
+via via2 [- $drain1_x 0.45] [+ $gate_bottom 0.1] [- $drain1_x 0.15] [+ $gate_top 0.2]
+lassign $rfeed_bottom x1 y1 x2 y2
+rect metal2 $x1 $vb_track $x2 $y2
+
+
+# cascode row
+set cg_x [+ [lindex $rfeed 2] 7.0]
+set cg_y 21.8
+set bbox [place m2 sg13_lv_nmos $cg_x $cg_y w $cg_w l $cg_l nf $cg_fingers guard 0 conn_gates 1 botc 0 topc 1 viasrc 0 viadrn 0 diffcov $cg_cover]
+lassign [mos_geometry $bbox nmos $cg_w $cg_l $cg_fingers top $cg_cover] cg_strips cg_strip_bottom cg_strip_top cg_gate_bottom cg_gate_top
+set cg_end [lindex $bbox 2]
+set ring_top [+ $cg_gate_top 0.655]
+require {$ring_top + 0.6 <= $band_top - 1.0} "the cascode row of $cg_w um fingers is too tall for the band"
+set cg_ring_left [- $cg_x 1.4]
+set cg_ring_right [+ $cg_end 1.0]
+tie $cg_ring_left $ring_bottom $cg_ring_right [+ $ring_bottom 0.6]
+tie $cg_ring_left $ring_top $cg_ring_right [+ $ring_top 0.6]
+tie $cg_ring_left $ring_bottom [+ $cg_ring_left 0.6] [+ $ring_top 0.6]
+tie [- $cg_ring_right 0.6] $ring_bottom $cg_ring_right [+ $ring_top 0.6]
+
+# M2 strips: even to the source2 bus, odd to the drain2 bar
+# Vias are split as in M1, because drain2 to source2 coupling bypasses the cascode and costs
+# stability margin.
+set cg_bus_top [- $cg_y 0.185]
+set cg_bus_left [- [lindex $cg_strips 0] 0.1]
+set cg_bus_right [+ [lindex $cg_strips end] 0.1]
+rect metal2 $cg_bus_left $bus_bottom $cg_bus_right $cg_bus_top
+via via2 [+ $cg_bus_left 0.1] [+ $bus_bottom 0.1] [- $cg_bus_right 0.1] [- $cg_bus_top 0.1]
+via via3 [+ $cg_bus_left 0.1] [+ $bus_bottom 0.1] [- $cg_bus_right 0.1] [- $cg_bus_top 0.1]
+set via_top [expr {min($cg_strip_top, $cg_gate_bottom - 0.3)}]
+lassign [via_spans $cg_strip_bottom $via_top] source_low source_high drain_low drain_high
+set cg_drain_bottom [- $drain_low 0.1]
+set cg_drain_top [+ $drain_high 0.1]
+set k 0
+foreach centre $cg_strips {
+    if {$k % 2} {
+        strip_stack $centre $drain_low $drain_high
+    } else {
+        strip_to $centre [- $cg_bus_top 0.1] $source_low
+        strip_via $centre $source_low $source_high
+    }
+    incr k
+}
+set source2_x [expr {($cg_bus_left + $cg_bus_right) / 2.0}]
+rect metal4 [- $source2_x 1.0] 0 [+ $source2_x 1.0] [+ $bus_bottom 0.5]
+pin source2 metal4 [- $source2_x 1.0] 0 [+ $source2_x 1.0] 1.0
+
+# vcas over the gate bar, up to Ccas's top plate
+rect metal3 [lindex $cg_strips 0] $cg_gate_bottom [lindex $cg_strips end] [+ $cg_gate_bottom 1.0]
+cut via2 [lindex $cg_strips 0] [+ $cg_gate_bottom 0.045] [lindex $cg_strips end] [- $cg_gate_top 0.045]
+via via3 [+ [lindex $cg_strips 0] 0.1] [+ $cg_gate_bottom 0.4] [- [lindex $cg_strips end] 0.1] [+ $cg_gate_bottom 0.9]
+rect metal4 [lindex $cg_strips 0] [+ $cg_gate_bottom 0.34] [lindex $cg_strips end] [- $band_top 0.9]
+via via4 [+ [lindex $cg_strips 0] 0.1] [- $band_top 2.5] [- [lindex $cg_strips end] 0.1] [- $band_top 1.0]
+via via5 [+ [lindex $cg_strips 0] 0.4] [- $band_top 2.5] [- [lindex $cg_strips end] 0.4] [- $band_top 1.0]
+
+# Ccas: top plate on vcas (M2's gate), bottom plate on vss.
+# It sits straight above M2, fed by a TopMetal1 sheet as wide as the row, because
+# inductance in this bypass gives a negative resistance at M2's source.
+set ccas_x [+ $cin_x2 $mim_gap]
+set ccas [place ccas cap_cmim $ccas_x $band_top w $ccas_side l $ccas_side wmax 75 lmax 75]
+lassign $ccas ccas_x1 ccas_y1 ccas_x2 ccas_y2
+rect metal6 [lindex $cg_strips 0] [- $band_top 2.9] [lindex $cg_strips end] [+ $ccas_y1 1.2]
+
+# Ccas bottom plate to the ring on both sides
+foreach {x1 x2} [list $cg_ring_left [+ $cg_ring_left 0.6] [- $cg_ring_right 0.6] $cg_ring_right] {
+    rect metal5 $x1 [+ $ring_top 0.0] $x2 [+ $ccas_y1 0.3]
+    stack 1 5 [+ $x1 0.05] [+ $ring_top 0.1] [- $x2 0.05] [+ $ring_top 0.5]
+}
+
+# Rdamp from vdd (bottom head) to drain2 (top head)
+set rdamp [place rdamp rppd [+ $cg_ring_right 1.6] 4.5 w $rdamp_w l $rdamp_l bar 0]
+lassign [res_geometry $rdamp $rdamp_w $rdamp_l] rdamp rdamp_bottom rdamp_top
+
+# Cout: top plate on drain2, bottom plate on rfout.
+# The bottom plate's substrate capacitance goes on the 50 ohm side, not on the drain2 tank.
+set cout [place cout cap_cmim [+ [lindex $rdamp 2] 2.5] 3.7 w $cout_side l $cout_side]
+lassign $cout cout_x1 cout_y1 cout_x2 cout_y2
+set tap_top [expr {max($cg_drain_top, $cout_y2 + 2.0)}]
+require {$tap_top + 1.0 <= $band_top} "Cout of $cout_side um leaves no room for its drain2 tap"
+
+# drain2 bar over the fingers on Metal4, out to Rdamp and Cout
+set x [- $cg_ring_right 0.6]
+rect metal3 $x $cg_drain_bottom [+ $cg_ring_right 7.0] $cg_drain_top
+via via3 [+ $x 0.1] [+ $cg_drain_bottom 0.1] [+ $cg_ring_right 6.9] [- $cg_drain_top 0.1]
+rect metal4 [- [lindex $cg_strips 1] 0.2] $cg_drain_bottom [- $cout_x2 0.6] $cg_drain_top
+pin drain2 metal4 [+ $cg_ring_right 0.1] $cg_drain_bottom [+ $cg_ring_right 1.4] $cg_drain_top
+lassign $rdamp_top x1 y1 x2 y2
+rect metal2 $x1 [expr {min($y1, $cg_drain_bottom)}] $x2 [expr {max($y2, $cg_drain_top)}]
+via via2 $x1 [+ $cg_drain_bottom 0.1] $x2 [- $cg_drain_top 0.1]
+rect metal4 [+ $cout_x1 0.6] $cg_drain_bottom [- $cout_x2 0.6] $tap_top
+rect metal5 [+ $cout_x1 0.6] [+ $cout_y2 0.6] [- $cout_x2 0.6] $tap_top
+via via4 [+ $cout_x1 0.7] [+ $cout_y2 0.7] [- $cout_x2 0.7] [- $tap_top 0.1]
+via via5 [+ $cout_x1 1.2] [+ $cout_y2 0.7] [- $cout_x2 1.2] [+ $cout_y2 1.5]
+rect metal6 [+ $cout_x1 0.8] [- $cout_y2 1.0] [- $cout_x2 0.8] [+ $cout_y2 1.85]
+rect metal5 [+ $cout_x1 2.0] 0 [- $cout_x2 2.0] [+ $cout_y1 0.3]
+pin rfout metal5 [+ $cout_x1 2.0] 0 [- $cout_x2 2.0] 1.0
+
+# Rcas from vdd (bottom head) to vcas (top head)
+set rcas [place rcas rppd [- $cg_ring_left 3.4] [- $cg_gate_top 9.1] w $rcas_w l $rcas_l bar 0]
+lassign [res_geometry $rcas $rcas_w $rcas_l] rcas rcas_bottom rcas_top
+lassign $rcas_top x1 y1 x2 y2
+rect metal2 $x1 $cg_gate_bottom [lindex $cg_strips end] $cg_gate_top
+rect metal2 $x1 $y1 $x2 $cg_gate_top
+
+# vdd heads of Rcas and Rdamp down to the TopMetal1 rail
+foreach pad [list $rcas_bottom $rdamp_bottom] {
+    lassign $pad x1 y1 x2 y2
+    via via2 $x1 [+ $y1 0.05] $x2 [- $y2 0.05]
+    rect metal3 [- $x1 0.06] 0.6 [+ $x2 0.06] $y2
+    stack 3 6 [- $x1 0.06] 0.6 [+ $x2 0.06] 1.6
+}
+
+# bias beside M3: Rli over M4 on the left, Rls over Msw on the right
+# Each resistor is placed by its centre and the top of its guard ring.
+proc place_res {name cell w l centre top} {
+    set bbox [place $name $cell [expr {$centre - $w / 2.0 - 0.56}] [expr {$top - $l - 2.13}] w $w l $l bar 0]
+    return [res_geometry $bbox $w $l]
+}
+set res_top [- $ring_bottom $res_gap]
+set rli_x [expr {$m3_drain - 0.3 - $rli_w / 2.0 - 0.71}]
+set rls_x [expr {$m3_source + 0.3 + $rls_w / 2.0 + 0.71}]
+lassign [place_res rli rppd $rli_w $rli_l $rli_x $res_top] rli rli_bottom rli_top
+lassign [place_res rls rppd $rls_w $rls_l $rls_x $res_top] rls rls_bottom rls_top
+
+# d3 and s3: M3's strips straight down to the top heads
+lassign $rli_top x1 y1 x2 y2
+strip_to $m3_drain $y1 [+ $m3_strip_bottom 0.1]
+rect metal2 $x2 $y1 [+ $m3_drain 0.1] $y2
+lassign $rls_top x1 y1 x2 y2
+strip_to $m3_source $y1 [+ $m3_strip_bottom 0.1]
+rect metal2 [- $m3_source 0.1] $y1 $x1 $y2
+
+# resistor guard rings to the input stage ring
+foreach res [list $rli $rls] {
+    lassign $res x1 y1 x2 y2
+    set centre [expr {($x1 + $x2) / 2.0}]
+    rect metal1 [- $centre 0.3] [- $y2 0.22] [+ $centre 0.3] [+ $ring_bottom 0.1]
+}
+
+# M4 under Rli, gate bar below, its source strip up into Rli's bottom head
+set m4_pitch [mos_pitch $m4_l]
+set x [expr {$rli_x - 0.3 - 0.15 - $m4_pitch}]
+set y [expr {[lindex $rli 1] - 0.45 - $m4_w - 0.55}]
+set bbox [place m4 sg13_lv_nmos $x $y w $m4_w l $m4_l nf 1 guard 0 conn_gates 1 botc 1 topc 0]
+lassign [mos_geometry $bbox nmos $m4_w $m4_l 1 bottom] m4_strips m4_strip_bottom m4_strip_top m4_gate_bottom m4_gate_top
+lassign $m4_strips ibias_x d4_x
+strip_to $d4_x [- $m4_strip_top 0.1] [+ [lindex $rli_bottom 1] 0.1]
+
+# Msw under Rls, gate bar below, drains up into Rls's bottom head
+set msw_pitch [mos_pitch $switch_l]
+require {$msw_fingers % 2 == 0} "Msw needs an even finger count"
+require {$msw_fingers / 2 * $msw_pitch + 0.1 <= $rls_w / 2.0 - 0.07} "Msw is wider than Rls's head"
+set x [expr {$rls_x - 0.15 - $msw_fingers / 2 * $msw_pitch}]
+set y [expr {[lindex $rls 1] - 0.45 - $msw_w - 0.55}]
+set bbox [place msw sg13_lv_nmos $x $y w $msw_w l $switch_l nf $msw_fingers guard 0 conn_gates 1 botc 1 topc 0]
+lassign [mos_geometry $bbox nmos $msw_w $switch_l $msw_fingers bottom] msw_strips msw_strip_bottom msw_strip_top msw_gate_bottom msw_gate_top
+
+# Msw: even strips (s3b) up to Rls, odd strips (vss) on a Metal3 bar
+set bar_bottom [- $msw_strip_top 0.7]
+set bar_top [- $msw_strip_top 0.2]
+set msw_vss_x [+ [lindex $msw_strips end] 0.9]
+rect metal3 [- [lindex $msw_strips 0] 0.2] $bar_bottom [+ $msw_vss_x 0.2] $bar_top
+set k 0
+foreach centre $msw_strips {
+    if {$k % 2} {
+        cut via2 [- $centre 0.1] [+ $bar_bottom 0.1] [+ $centre 0.1] [- $bar_top 0.1]
+    } else {
+        strip_to $centre [- $msw_strip_top 0.1] [+ [lindex $rls_bottom 1] 0.1]
+    }
+    incr k
+}
+rect metal4 [- $msw_vss_x 0.2] 0.3 [+ $msw_vss_x 0.2] $bar_top
+cut via3 [- $msw_vss_x 0.1] [+ $bar_bottom 0.1] [+ $msw_vss_x 0.1] [- $bar_top 0.1]
+stack 1 4 [- $msw_vss_x 0.14] 0.3 [+ $msw_vss_x 0.14] 0.7
+
+# gate bar contacts of M4 (vcas) and Msw (en)
+proc gate_contact {x gate_bottom gate_top} {
+    cut via2 [- $x 0.1] [+ $gate_bottom 0.045] [+ $x 0.1] [- $gate_top 0.045]
+    rect metal3 [- $x 0.3] [- $gate_bottom 0.015] [+ $x 0.3] [+ $gate_top 0.015]
+}
+set m4_gate [expr {($ibias_x + $d4_x) / 2.0}]
+gate_contact $m4_gate $m4_gate_bottom $m4_gate_top
+rect metal2 $ibias_x [- $m4_gate_bottom 0.2] $d4_x $m4_gate_top
+set en_x [lindex $msw_strips [expr {$msw_fingers / 2}]]
+gate_contact $en_x $msw_gate_bottom $msw_gate_top
+cut via3 [- $en_x 0.1] [+ $msw_gate_bottom 0.045] [+ $en_x 0.1] [- $msw_gate_top 0.045]
+
+# switch, pull-down and inverter row left of M4
+# Devices, left to right: name, kit cell, w, and the nets on drain, gate and source.
+proc draw_logic {x0 y0 devices} {
+    global switch_l
+    set tracks {vb 0 ibias 1 enb 2 vss 3 vdd 4}
+    set gate_tracks {en 0 enb 1}
+    set x $x0
+    set terminals {}
+    set well_left ""
+    foreach {name cell w nets} $devices {
+        set type [expr {$cell eq "sg13_lv_pmos" ? "pmos" : "nmos"}]
+        if {$type eq "pmos" && $well_left eq ""} {
+            set x [+ $x 1.2]
+            set well_left $x
+        }
+        set bbox [place $name $cell $x $y0 w $w l $switch_l nf 1 guard 0 botc 0 topc 1]
+        lassign [mos_geometry $bbox $type $w $switch_l 1] strips strip_bottom strip_top gate_bottom gate_top
+        lassign $nets drain gate source
+        lappend terminals [list $drain [lindex $strips 0] $strip_bottom below]
+        lappend terminals [list $source [lindex $strips 1] $strip_bottom below]
+        lappend terminals [list $gate [expr {([lindex $strips 0] + [lindex $strips 1]) / 2.0}] $gate_top above]
+        set x [+ [lindex $bbox 2] 0.6]
+    }
+
+    # well tie for the pmos pair
+    set tie_x [+ $x 0.2]
+    rect nwell [- $well_left 0.1] $y0 [+ $tie_x 1.4] [+ $y0 4.62]
+    via nsc [+ $tie_x 0.2] [+ $y0 0.5] [+ $tie_x 1.0] [+ $y0 4.0]
+    via via1 [+ $tie_x 0.3] [+ $y0 0.5] [+ $tie_x 0.9] [+ $y0 4.0]
+    lappend terminals [list vdd [+ $tie_x 0.6] [+ $y0 0.6] below]
+
+    # terminals to Metal3 tracks, below the row for drains and sources, above it for gates
+    set spans {}
+    foreach item $terminals {
+        lassign $item net x y side
+        if {$side eq "below"} {
+            set track [expr {$y0 - 1.0 - 0.8 * [dict get $tracks $net]}]
+            rect metal2 [- $x 0.1] [- $track 0.16] [+ $x 0.1] [+ $y 0.1]
+            set key $net
+        } else {
+            set track [expr {$y0 + 6.0 + 0.8 * [dict get $gate_tracks $net]}]
+            rect metal2 [- $x 0.1] [- $y 0.1] [+ $x 0.1] [+ $track 0.16]
+            set key "${net}_gate"
+        }
+        via via2 [- $x 0.1] [- $track 0.1] [+ $x 0.1] [+ $track 0.1]
+        dict lappend spans $key $x
+        dict set levels $key $track
+    }
+    set enb_x [+ $tie_x 2.0]
+    dict lappend spans enb $enb_x
+    dict lappend spans enb_gate $enb_x
+    return [list $spans $levels $enb_x]
+}
+
+set logic_devices [list \
+    minvn sg13_lv_nmos $minvn_w {enb en vss} \
+    mpd sg13_lv_nmos $mpd_w {vb enb vss} \
+    mswn sg13_lv_nmos $mswn_w {ibias en vb} \
+    minvp sg13_lv_pmos $minvp_w {enb en vdd} \
+    mswp sg13_lv_pmos $mswp_w {ibias enb vb}]
+lassign [draw_logic [+ $ring_left 1.8] $logic_y $logic_devices] spans levels enb_x
+require {$enb_x + 0.8 <= $ibias_x} "the switch row runs into M4"
+require {[dict get $levels en_gate] == $logic_y + 6.0} "en track moved"
+
+# Draw a Metal3 track from x1 to x2 at the level of key.
+proc track {levels key x1 x2} {
+    set y [dict get $levels $key]
+    rect metal3 [- $x1 0.16] [- $y 0.16] [+ $x2 0.16] [+ $y 0.16]
+}
+
+# track ends beyond the row: riser, M4, Msw, ring and vdd stack
+set vdd_stack_x [- $ring_left 1.6]
+dict lappend spans vb $riser_x
+dict lappend spans ibias $ibias_x
+dict lappend spans en_gate $en_x
+dict lappend spans vss [+ $ring_left 0.6]
+dict lappend spans vdd $vdd_stack_x
+dict for {key xs} $spans {
+    set xs [lsort -real $xs]
+    track $levels $key [lindex $xs 0] [lindex $xs end]
+}
+
+# enb: drain track to gate track
+set low [dict get $levels enb]
+set high [dict get $levels enb_gate]
+rect metal4 [- $enb_x 0.2] [- $low 0.2] [+ $enb_x 0.2] [+ $high 0.2]
+via via3 [- $enb_x 0.1] [- $low 0.1] [+ $enb_x 0.1] [+ $low 0.1]
+via via3 [- $enb_x 0.1] [- $high 0.1] [+ $enb_x 0.1] [+ $high 0.1]
+
+# ibias: pin, M4's drain and the switch track on one Metal4 line
+set y [dict get $levels ibias]
+set ibias_top [- $m4_strip_top 0.2]
+rect metal4 [- $ibias_x 0.2] 0 [+ $ibias_x 0.2] $ibias_top
+cut via3 [- $ibias_x 0.1] [- $y 0.1] [+ $ibias_x 0.1] [+ $y 0.1]
+rect metal3 [- $ibias_x 0.2] [- $ibias_top 0.45] [+ $ibias_x 0.2] $ibias_top
+cut via2 [- $ibias_x 0.1] [- $ibias_top 0.25] [+ $ibias_x 0.1] [- $ibias_top 0.05]
+cut via3 [- $ibias_x 0.1] [- $ibias_top 0.25] [+ $ibias_x 0.1] [- $ibias_top 0.05]
+pin ibias metal4 [- $ibias_x 0.2] 0 [+ $ibias_x 0.2] 1.0
+
+# en: pin, Msw's gate and the switch track on one Metal4 line
+set y [dict get $levels en_gate]
+rect metal4 [- $en_x 0.2] 0 [+ $en_x 0.2] [+ $y 0.16]
+cut via3 [- $en_x 0.1] [- $y 0.1] [+ $en_x 0.1] [+ $y 0.1]
+pin en metal4 [- $en_x 0.2] 0 [+ $en_x 0.2] 1.0
+
+# vss track onto the ring's Metal1 drop
+set y [dict get $levels vss]
+stack 1 3 [+ $ring_left 0.35] [- $y 0.1] [+ $ring_left 0.85] [+ $y 0.1]
+
+# vdd track up to TopMetal1
+set y [dict get $levels vdd]
+rect metal3 [- $vdd_stack_x 0.8] [- $y 0.5] [+ $vdd_stack_x 0.8] [+ $y 0.5]
+stack 3 6 [- $vdd_stack_x 0.7] [- $y 0.4] [+ $vdd_stack_x 0.7] [+ $y 0.4]
+rect metal6 [- $vdd_stack_x 1.05] 0 [+ $vdd_stack_x 1.05] [+ $y 0.75]
+
+# vb: riser to the switch track, and down to the long track to Cvb and Rfeed
+set y [dict get $levels vb]
+stack 3 5 [- $riser_x 0.1] [- $y 0.1] [+ $riser_x 0.1] [+ $y 0.1]
+rect metal4 [- $riser_x 0.25] [- $y 0.2] [+ $riser_x 0.25] [+ $y 0.2]
+via via2 [- $riser_x 0.1] [- $y 0.1] [+ $riser_x 0.1] [+ $y 0.1]
+rect metal2 [- $riser_x 0.1] $vb_track [+ $riser_x 0.1] $y
+
+# vcas from M4's gate to M2's gate, up between Rfeed and Rcas
+set vcas_x [expr {([lindex $rfeed 2] + [lindex $rcas 0]) / 2.0}]
+require {[lindex $rcas 0] - [lindex $rfeed 2] >= 1.0} "no room for vcas between Rfeed and Rcas"
+rect metal3 [- $m4_gate 0.2] [- $vcas_track 0.16] [+ $m4_gate 0.2] $m4_gate_top
+rect metal3 [- $m4_gate 0.2] [- $vcas_track 0.16] [+ $vcas_x 0.2] [+ $vcas_track 0.16]
+set vcas_top [+ $cg_gate_bottom 0.5]
+rect metal4 [- $vcas_x 0.2] [- $vcas_track 0.2] [+ $vcas_x 0.2] $vcas_top
+cut via3 [- $vcas_x 0.1] [- $vcas_track 0.1] [+ $vcas_x 0.1] [+ $vcas_track 0.1]
+rect metal3 [- $vcas_x 0.2] $cg_gate_bottom [lindex $cg_strips 0] $vcas_top
+cut via3 [- $vcas_x 0.1] [+ $cg_gate_bottom 0.1] [+ $vcas_x 0.1] [- $vcas_top 0.1]
+
+# vdd rail on TopMetal1 along the bottom edge, and its riser to the bypass
+set vdd_x [+ $cout_x2 1.2]
+rect metal6 [- $vdd_stack_x 1.05] 0 [+ $vdd_x 2.5] $vdd_rail_top
+pin vdd metal6 $vdd_x 0 [+ $vdd_x 2.5] $vdd_rail_top
+
+# Cvb: top plate on vb, bottom plate on vss
+set cvb [place cvb cap_cmim [+ $vdd_x 7.5] 1.2 w $cvb_side l $cvb_side]
+lassign $cvb cvb_x1 cvb_y1 cvb_x2 cvb_y2
+set island_x [- $cvb_x1 2.6]
+require {$island_x - 0.3 >= $vdd_x + 2.5 + 1.64} "vb island too close to the vdd riser"
+
+# vss rail with substrate ties along the bottom edge
+set rail_right $cvb_x2
+tie 0.3 0.2 $rail_right 0.8
+pin vss metal1 0.3 0.2 2.0 0.8
+foreach x [list [+ $ring_left 0.3] [+ $cg_ring_left 0.3]] {
+    rect metal1 $x 0.2 [+ $x 0.6] $ring_bottom
+}
+foreach res [list $rfeed $rcas $rdamp] {
+    lassign $res x1 y1 x2 y2
+    set centre [expr {($x1 + $x2) / 2.0}]
+    rect metal1 [- $centre 0.3] 0.2 [+ $centre 0.3] [+ $y1 0.2]
+}
+
+# vb along the bottom to the island under Cvb's top plate
+set y [+ $vb_track 0.2]
+rect metal2 [- $riser_x 0.1] $vb_track [+ $island_x 1.0] [+ $vb_track 0.4]
+rect metal5 $island_x [- $y 1.2] [+ $island_x 2.0] [+ $y 1.2]
+stack 2 5 [+ $island_x 0.3] [- $y 0.1] [+ $island_x 1.0] [+ $y 0.1]
+via via5 [+ $island_x 0.1] [- $y 1.1] [+ $island_x 1.9] [+ $y 1.1]
+rect metal6 [- $island_x 0.3] [- $y 1.45] [+ $cvb_x1 1.5] [+ $y 1.45]
+
+# Cvb bottom plate to the vss rail
+rect metal5 [+ $cvb_x1 2.0] 0.2 [- $cvb_x2 2.0] [+ $cvb_y1 0.3]
+stack 1 5 [+ $cvb_x1 2.0] 0.3 [- $cvb_x2 2.0] 0.7
+
+# supply bypass: Cdec1 in the lower row, three more across the upper row
+# Cdec1 and Cdec2 have their top plates (TopMetal1) on vdd, Cdec3 and Cdec4 on vdec.
+# Every bottom plate (Metal5) is on vss.
+set cdec_pitch [expr {$cdec_side + 1.2 + $mim_gap}]
+set cdec1 [place cdec1 cap_cmim [+ $ccas_x2 $mim_gap] $band_top w $cdec_side l $cdec_side wmax 75 lmax 75]
+lassign $cdec1 cdec1_x1 cdec1_y1 cdec1_x2 cdec1_y2
+set upper_y [+ $cdec1_y2 $mim_gap]
+set upper_x [expr {$cdec1_x2 - 3 * $cdec_pitch + $mim_gap}]
+set upper {}
+foreach name {cdec4 cdec3 cdec2} {
+    lappend upper [place $name cap_cmim $upper_x $upper_y w $cdec_side l $cdec_side wmax 75 lmax 75]
+    set upper_x [+ $upper_x $cdec_pitch]
+}
+lassign $upper cdec4 cdec3 cdec2
+
+# bottom plates tied together
+foreach left [list $cdec4 $cdec3] right [list $cdec3 $cdec2] {
+    lassign $left x1 y1 x2 y2
+    set x3 [lindex $right 0]
+    rect metal5 [- $x2 0.3] [+ $y1 5.0] [+ $x3 0.3] [- $y2 5.0]
+}
+lassign $cdec2 x1 y1 x2 y2
+rect metal5 [+ $x1 5.0] [- $cdec1_y2 0.3] [- $x2 5.0] [+ $y1 0.3]
+rect metal5 [- $ccas_x2 0.3] [+ $ccas_y1 5.0] [+ $cdec1_x1 0.3] [- $ccas_y2 5.0]
+rect metal5 [+ $cvb_x1 2.0] [- $cvb_y2 0.3] [- $cvb_x2 2.0] [+ $cdec1_y1 0.3]
+
+# vdd top plates: the rail up to Cdec1, Cdec1 up to Cdec2
+rect metal6 $vdd_x 0 [+ $vdd_x 2.5] [+ $cdec1_y1 2.0]
+rect metal6 [+ $x1 5.0] [- $cdec1_y2 2.0] [- $x2 5.0] [+ $y1 2.0]
+
+# vdec top plates: Cdec4 to Cdec3
+lassign $cdec4 x1 y1 x2 y2
+set x3 [lindex $cdec3 0]
+rect metal6 [- $x2 2.0] [+ $y1 5.0] [+ $x3 2.0] [- $y2 5.0]
+
+# Rdec in the gap over Ccas, vdd on its bottom head and vdec on its top head
+set gap_bottom $ccas_y2
+set gap_top $upper_y
+set rdec_y [expr {($gap_bottom + $gap_top) / 2.0}]
+set rdec_x [expr {$cdec1_x1 - 7.0 - $rdec_w / 2.0 - 0.74}]
+set rdec_ring_top [expr {$rdec_y + $rdec_l / 2.0 + 1.17}]
+lassign [place_res rdec rppd $rdec_w $rdec_l $rdec_x $rdec_ring_top] rdec rdec_bottom rdec_top
+set rdec_x1 [lindex $rdec 0]
+require {$rdec_x1 - 2.0 >= $ccas_x1} "Rdec of $rdec_w um is wider than the gap over Ccas"
+require {$gap_top - $gap_bottom >= 6.0} "the gap over Ccas is too low for Rdec and its plates"
+
+# Rdec ring to Ccas's bottom plate (vss)
+rect metal1 [- $rdec_x1 1.4] [- $rdec_y 0.6] [+ $rdec_x1 0.2] [+ $rdec_y 0.6]
+stack 1 5 [- $rdec_x1 1.3] [- $rdec_y 0.5] [- $rdec_x1 0.3] [+ $rdec_y 0.5]
+rect metal5 [- $rdec_x1 1.4] [- $gap_bottom 1.0] [- $rdec_x1 0.2] [+ $rdec_y 0.56]
+
+# vdd: Cdec1's top plate over to a plate under the bottom head
+# Metal5 keeps the wide-metal space (M5.f) to the bottom plates, and TopMetal1 stays
+# 1.64 um off Ccas's top plate below and Cdec3's above.
+lassign $rdec_bottom x1 y1 x2 y2
+set plate_right [- $cdec1_x1 0.65]
+set tab_left [+ $x2 2.0]
+via via2 $x1 [+ $y1 0.05] $x2 [- $y2 0.05]
+foreach layer {metal3 metal4 metal5} {
+    rect $layer $x1 [+ $gap_bottom 0.65] $plate_right $y2
+}
+via via3 [+ $x1 0.1] [+ $gap_bottom 0.75] [- $plate_right 0.1] [- $y1 0.3]
+via via4 [+ $x1 0.1] [+ $gap_bottom 0.75] [- $plate_right 0.1] [- $y1 0.3]
+rect metal5 $tab_left [+ $gap_bottom 0.65] $plate_right [+ $rdec_y 0.95]
+via via5 [+ $tab_left 0.35] [+ $gap_bottom 1.25] [- $plate_right 0.1] [+ $rdec_y 0.6]
+rect metal6 $tab_left [+ $gap_bottom 0.9] [+ $cdec1_x1 2.0] [+ $rdec_y 0.95]
+
+# vdec: a plate over the top head up to Cdec3's top plate
+lassign $rdec_top x1 y1 x2 y2
+via via2 $x1 [+ $y1 0.05] $x2 [- $y2 0.05]
+foreach layer {metal3 metal4 metal5} {
+    rect $layer $x1 $y1 $x2 [- $gap_top 0.65]
+}
+via via3 [+ $x1 0.1] [+ $y2 0.3] [- $x2 0.1] [- $gap_top 0.75]
+via via4 [+ $x1 0.1] [+ $y2 0.3] [- $x2 0.1] [- $gap_top 0.75]
+via via5 [+ $x1 0.35] [+ $y2 0.3] [- $x2 0.35] [- $gap_top 1.0]
+rect metal6 $x1 [- $y2 0.05] $x2 [+ $gap_top 3.0]
+
+paint_cuts
+select top cell
+puts "lna_core bounding box: [box values] um"
+gds write [file join $out_dir lna_core.magic.gds]
+quit -noprompt

@@ -17,6 +17,11 @@ xdut rfin rfout en ibias vdd 0 lna
 set wr_singlescale
 set wr_vecnames
 
+* take the supply current, for its spread over mismatch
+op
+let supply_ma = -1e3*i(vsupply)
+print supply_ma
+
 * sweep 0.1 to 12 GHz in 4 MHz steps, so every band edge is a point
 sp lin 2976 0.1g 12g
 wrdata sparam.txt s_1_1 s_2_1 s_1_2 s_2_2

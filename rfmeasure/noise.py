@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.constants import Boltzmann
 
-from rfmeasure import MeasurementError
+from rfmeasure import MeasurementError, netlist
 from rfmeasure.grid import check_grid, interpolate_at, worst_in_band
 
 REFERENCE_KELVIN = 290.0
@@ -183,13 +183,23 @@ def nf_db_at(record, frequency, source_ohm=SOURCE_OHM):
 
 # Contributors
 
-def assign_groups(names, groups):
-    """Group name for each device; every device must match exactly one group."""
+def assign_groups(names, groups, placed=None):
+    """Group name for each device; every device must match exactly one group.
+
+    placed maps devices already given a group by other means (their nets in
+    an extracted netlist) to that group, which counts as one match.
+    """
     patterns = {group: re.compile(pattern, re.IGNORECASE) for group, pattern in groups.items()}
+    placed = placed or {}
+    strangers = sorted(set(placed.values()) - set(groups))
+    if strangers:
+        raise MeasurementError(f"devices were placed in unknown groups: {', '.join(strangers)}")
     assignment = {}
     unmatched = []
     for name in names:
         matches = [group for group, pattern in patterns.items() if pattern.search(name)]
+        if name in placed:
+            matches.append(placed[name])
         if not matches:
             unmatched.append(name)
         elif len(matches) > 1:
@@ -201,12 +211,13 @@ def assign_groups(names, groups):
     return assignment
 
 
-def group_shares(devices, groups, total=None):
+def group_shares(devices, groups, total=None, placed=None):
     """Each group's fraction of the output noise power.
 
     devices maps a device name to its output noise in V/sqrt(Hz) (noise1) or
     its integrated output noise in V (noise2). When total (onoise_spectrum or
-    onoise_total) is given, the devices must account for all of it.
+    onoise_total) is given, the devices must account for all of it. placed is
+    as for assign_groups.
     """
     if not devices:
         raise MeasurementError("no device noise given")
@@ -224,7 +235,7 @@ def group_shares(devices, groups, total=None):
                 f"the device spectra differ from the total output noise by up to {100 * error:.2g} %, "
                 f"so a device is missing or a part was taken for a device")
 
-    assignment = assign_groups(power, groups)
+    assignment = assign_groups(power, groups, placed)
     shares = {}
     for group in groups:
         members = [power[name] for name, owner in assignment.items() if owner == group]
@@ -232,14 +243,14 @@ def group_shares(devices, groups, total=None):
     return shares
 
 
-def group_shares_at(record, groups, frequency):
+def group_shares_at(record, groups, frequency, placed=None):
     """Shares at one frequency, from device powers interpolated in frequency."""
     if record.output_density is None:
         raise MeasurementError("onoise_spectrum is missing, so the device list cannot be checked")
     devices = {name: np.sqrt(interpolate_at(record.frequency, values ** 2, frequency))
                for name, values in record.devices.items()}
     total = np.sqrt(interpolate_at(record.frequency, record.output_density ** 2, frequency))
-    shares = group_shares(devices, groups, total)
+    shares = group_shares(devices, groups, total, placed)
     return {group: float(value) for group, value in shares.items()}
 
 
@@ -250,3 +261,25 @@ def source_kelvin(input_density, source_share, source_ohm=SOURCE_OHM):
     its share is T_source / (290 K * F).
     """
     return REFERENCE_KELVIN * noise_factor(input_density, source_ohm) * np.asarray(source_share)
+
+
+def place_by_nets(names, pattern, cells, cell, rules):
+    """Groups of the devices of a flat extracted cell, from the nets of their instances.
+
+    pattern is searched in each device name, and its first group gives the
+    instance in cell (read from the SPICE file cells) that holds the device.
+    Names that pattern does not match are left out.
+    """
+    instances = {}
+    for name in names:
+        match = re.search(pattern, name, re.IGNORECASE)
+        if match:
+            instances[name] = match[1].lower()
+    if not instances:
+        return {}
+    _, lines = netlist.read_subcircuit(cells, cell)
+    missing = sorted(set(instances.values()) - set(lines))
+    if missing:
+        raise MeasurementError(f"{cells}: {cell} has no instance {', '.join(missing)}")
+    groups = netlist.assign_instances([lines[name] for name in sorted(set(instances.values()))], rules)
+    return {name: groups[instance] for name, instance in instances.items()}

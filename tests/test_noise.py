@@ -3,6 +3,7 @@
 import importlib.util
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -45,9 +46,9 @@ def load_post(monkeypatch, folder=None, groups=None):
     return module
 
 
-def run_post(folder):
+def run_post(folder, *options):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, str(POST), *options], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=120)
 
 
@@ -207,6 +208,8 @@ BENCH_DEVICES = {
     "r.xdut.xcore.xcascode.xccas.r1": "other",
     "r.xdut.xcore.xcg.xcdec1.r1": "other",
     "r.xdut.xcore.xcg.xcdec2.r1": "other",
+    "r.xdut.xcore.xcg.xcdec3.r1": "other",
+    "r.xdut.xcore.xcg.xcdec4.r1": "other",
     "r.xdut.xcore.xcs.xcex.r1": "other",
     "r.xdut.xcore.xdcblock.xcout.r1": "other",
     "n.xmref.nsg13_lv_pmos": "other",
@@ -216,27 +219,16 @@ BENCH_DEVICES = {
 }
 
 
-def flatten(name):
-    # Join the levels below xcore with underscores, as a flat extraction does
-    head, core, rest = name.partition(".xcore.")
-    if not core:
-        return name
-    levels = rest.split(".")
-    return f"{head}.xcore.{'_'.join(levels[:-1])}.{levels[-1]}"
-
-
-@pytest.mark.parametrize("form", ["schematic", "flat"])
-def test_bench_groups(monkeypatch, form):
-    print(f"noise bench groups on {form} device names")
+def test_bench_groups(monkeypatch):
+    print("noise bench groups on schematic device names")
     post = load_post(monkeypatch)
-    names = {(flatten(name) if form == "flat" else name): group for name, group in BENCH_DEVICES.items()}
-    assert flatten("n.xdut.xcore.xcs.xm1.nsg13_lv_nmos") == "n.xdut.xcore.xcs_xm1.nsg13_lv_nmos"
-    assert noise.assign_groups(names, post.GROUPS) == names
+    assert noise.assign_groups(BENCH_DEVICES, post.GROUPS) == BENCH_DEVICES
     assert list(post.GROUPS) == ["source", "lg", "m1", "m2", "ls", "li", "lout", "rdamp", "bias", "other"]
 
 
 @pytest.mark.parametrize("name", ["n.xdut.xcore.xcs.xm10.nsg13_lv_nmos", "r.xdut.xcore.xcg.xrdamp2.r1",
-                                  "r.xdut.xcore.xwire_gate.r1", "r.xdut.xlgate.r1", "rsource2"])
+                                  "r.xdut.xcore.xwire_gate.r1", "r.xdut.xlgate.r1", "rsource2",
+                                  "n.xdut.xcore.xcs_xm1.nsg13_lv_nmos"])
 def test_bench_groups_reject_strangers(monkeypatch, name):
     print(f"noise bench groups on {name}")
     post = load_post(monkeypatch)
@@ -392,3 +384,165 @@ def test_post_without_file(tmp_path):
     assert result.returncode != 0
     assert "noise.raw: file not found" in result.stderr
     assert result.stdout == ""
+
+
+# Extracted core
+
+EXTRACTED_CORE = CASES / "lna_core_extracted.spice"
+
+# Device totals of the noise bench on the extracted core in tests/cases
+EXTRACTED_DEVICES = {
+    "rsource": "source",
+    "r.xdut.xlg.r1": "lg",
+    "r.xdut.xls.r1": "ls",
+    "r.xdut.xli.r1": "li",
+    "r.xdut.xlout.r1": "lout",
+    "n.xdut.xcore.x0.nsg13_lv_nmos": "m2",
+    "n.xdut.xcore.x1.nsg13_lv_nmos": "m2",
+    "n.xdut.xcore.x2.nsg13_lv_nmos": "m1",
+    "n.xdut.xcore.x3.nsg13_lv_nmos": "m1",
+    "n.xdut.xcore.x4.nsg13_lv_nmos": "other",
+    "n.xdut.xcore.x5.nsg13_lv_nmos": "bias",
+    "n.xdut.xcore.x6.nr1": "bias",
+    "n.xdut.xcore.x7.nsg13_lv_nmos": "bias",
+    "n.xdut.xcore.x8.nr1": "bias",
+    "n.xdut.xcore.x9.nsg13_lv_nmos": "bias",
+    "n.xdut.xcore.x10.nsg13_lv_nmos": "bias",
+    "n.xdut.xcore.x11.nsg13_lv_pmos": "bias",
+    "n.xdut.xcore.x12.nsg13_lv_nmos": "bias",
+    "n.xdut.xcore.x13.nsg13_lv_pmos": "bias",
+    "n.xdut.xcore.x14.nsg13_lv_nmos": "bias",
+    "r.xdut.xcore.x15.r1": "bias",
+    "n.xdut.xcore.x16.nr1": "bias",
+    "n.xdut.xcore.x17.nr1": "rdamp",
+    "n.xdut.xcore.x18.nr1": "other",
+    "r.xdut.xcore.x19.r1": "other",
+    "r.xdut.xcore.x20.r1": "other",
+    "r.xdut.xcore.x21.r1": "other",
+    "r.xdut.xcore.x22.r1": "other",
+    "r.xdut.xcore.x23.r1": "other",
+    "r.xdut.xcore.rfloat0": "other",
+    "n.xmref.nsg13_lv_pmos": "other",
+    "n.xmout.nsg13_lv_pmos": "other",
+    "ren": "other",
+    "rlead": "other",
+}
+
+EXTRACTED_GRID = [3e9, 4e9, 4.752e9, 5e9]
+
+
+def write_extracted_run(folder, devices=EXTRACTED_DEVICES, cells=EXTRACTED_CORE):
+    # Source power 10, every other device 1, so F = total / 10 puts the source at 290 K
+    powers = {name: (10.0 if name == "rsource" else 1.0) * 1e-18 for name in devices}
+    total = sum(powers.values())
+    density = math.sqrt(total / powers["rsource"]) * SOURCE_DENSITY
+    names = ["frequency", "inoise_spectrum", *(f"onoise_{name}" for name in devices), "onoise_spectrum"]
+    rows = [[frequency, density, *(math.sqrt(power) for power in powers.values()), math.sqrt(total)]
+            for frequency in EXTRACTED_GRID]
+    write_raw(folder / "noise.raw", names, rows)
+    if cells is not None:
+        shutil.copy(cells, folder / "cells.spice")
+    return {name: power / total for name, power in powers.items()}
+
+
+def test_extracted_groups(monkeypatch):
+    print("noise bench groups on the extracted core")
+    post = load_post(monkeypatch)
+    placed = noise.place_by_nets(EXTRACTED_DEVICES, post.FLAT_CORE_DEVICE, EXTRACTED_CORE, "lna_core",
+                                 post.CORE_RULES)
+    assert sorted(placed) == sorted(name for name in EXTRACTED_DEVICES if ".xcore." in name)
+    assert noise.assign_groups(EXTRACTED_DEVICES, post.GROUPS, placed) == EXTRACTED_DEVICES
+
+
+def test_schematic_names_need_no_netlist(monkeypatch, tmp_path):
+    print("schematic device names without a cells file")
+    post = load_post(monkeypatch)
+    assert noise.place_by_nets(BENCH_DEVICES, post.FLAT_CORE_DEVICE, tmp_path / "cells.spice", "lna_core",
+                               post.CORE_RULES) == {}
+
+
+def test_placed_and_matched():
+    print("device placed by its nets that a pattern also matches")
+    with pytest.raises(MeasurementError, match="n.xdut.xcore.x2.nsg13_lv_nmos matches more than one group"):
+        noise.assign_groups(["n.xdut.xcore.x2.nsg13_lv_nmos"], {"m1": r"\.x2\.", "m2": "^$"},
+                            placed={"n.xdut.xcore.x2.nsg13_lv_nmos": "m2"})
+    with pytest.raises(MeasurementError, match="unknown groups: m3"):
+        noise.assign_groups(["rs"], {"source": "^rs$"}, placed={"rs": "m3"})
+
+
+def test_post_on_extracted(tmp_path):
+    print("noise_post.py on the extracted core")
+    shares = write_extracted_run(tmp_path)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "25 extracted core devices placed by their nets" in result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    for group in ["source", "lg", "m1", "m2", "ls", "li", "lout", "rdamp", "bias", "other"]:
+        expected = 100 * sum(share for name, share in shares.items() if EXTRACTED_DEVICES[name] == group)
+        assert float(figures[f"share_{group}_pct"]) == pytest.approx(expected, rel=1e-5)
+        assert float(figures[f"share_{group}_top_pct"]) == pytest.approx(expected, rel=1e-5)
+    assert float(figures["share_m1_pct"]) == pytest.approx(100 * 2 / 43, rel=1e-5)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "cells.spice: file not found"),
+    ("truncated", "lna_core has no .ends"),
+    ("garbled", "x2 is a MOS with 3 nets"),
+    ("stranger", "lna_core has no instance x99"),
+    ("unplaced", "match no rule: x2"),
+])
+def test_post_extracted_fails(tmp_path, case, message):
+    print(f"noise_post.py on the extracted core, {case} netlist")
+    text = EXTRACTED_CORE.read_text()
+    devices = dict(EXTRACTED_DEVICES)
+    cells = tmp_path / "edited.spice"
+    if case == "truncated":
+        text = text[:text.index("X20")]
+    elif case == "garbled":
+        text = text.replace("X2 drain1 g1 source vss", "X2 drain1 g1 source")
+    elif case == "stranger":
+        devices["n.xdut.xcore.x99.nsg13_lv_nmos"] = "m1"
+    elif case == "unplaced":
+        text = text.replace("X2 drain1 g1 source vss", "X2 drain1 g1 vss vss")
+    cells.write_text(text)
+    write_extracted_run(tmp_path, devices, None if case == "missing" else cells)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert re.search(message, result.stderr), result.stderr
+    assert result.stdout == ""
+
+
+def test_post_totals_on_unnamed_core(tmp_path):
+    print("noise_post.py --totals on a core whose devices no rule places")
+    # Without cells.spice the shares can't be taken, but NF and the source check can
+    shares = write_extracted_run(tmp_path, cells=None)
+    assert run_post(tmp_path).returncode != 0
+    result = run_post(tmp_path, "--totals")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(figures) == ["nf_max_db", "nf_4ghz_db"]
+    expected = 10 * math.log10(1 / shares["rsource"])
+    assert float(figures["nf_max_db"]) == pytest.approx(expected, abs=1e-4)
+    assert float(figures["nf_4ghz_db"]) == pytest.approx(expected, abs=1e-4)
+
+
+def test_post_totals_flags_hot_source(tmp_path):
+    print("noise_post.py --totals on a source away from 290 K")
+    write_extracted_run(tmp_path, cells=None)
+    raw = tmp_path / "noise.raw"
+    names, rows = noise.read_raw(raw)[1:]
+    # Doubling the input-referred density puts the source at 4 times its share, far from 290 K
+    column = names.index("inoise_spectrum")
+    rows[:, column] *= 2
+    write_raw(raw, names, rows.tolist())
+    result = run_post(tmp_path, "--totals")
+    assert result.returncode != 0
+    assert "instead of 290 K" in result.stderr
+
+
+def test_post_bad_option(tmp_path):
+    print("noise_post.py with an unknown option")
+    write_extracted_run(tmp_path)
+    result = run_post(tmp_path, "--total")
+    assert result.returncode != 0
+    assert "usage" in result.stderr

@@ -3,22 +3,62 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CROSSINGS := mk/crossings.toml
-STABILITY_CORNERS := tt ss_hot ss_cold ff_cold
+CORNERS := tt ss_hot ss_cold ff_cold
+CROSSING_CORNERS := ff_hot_low ss_cold_high ss_best_hot_low ff_worst_cold_high
+CROSSING_FIGURES := sparam.s21_min_db,sparam.s11_max_db,sparam.s12_max_db,sparam.k_min,noise.nf_max_db,op.mirror_error_pct,op.ibias_v,devices.m1_vds_margin
+MISMATCH_FIGURES := sparam.s21_min_db,sparam.s11_max_db,sparam.supply_ma
+RC_FIGURES := sparam.s21_min_db,sparam.s11_max_db,noise_totals.nf_max_db,noise_totals.nf_4ghz_db
+STABILITY_FIGURES := stability.k_min,stability.k_min_ghz,stability.mu_min,stability.mu_min_ghz,stability.delta_max,stability.delta_max_ghz
+
+comma := ,
+space := $(subst ,, )
+joined = $(subst $(space),$(comma),$(strip $(1)))
 
 # Keep the default goal of a Makefile that includes this one.
 extra_saved_goal := $(.DEFAULT_GOAL)
 
-.PHONY: stability
+.PHONY: stability crossings mismatch rc
 
-# run the 40 GHz stability sweep at each corner, one at a time
-stability: netlists
+# run the 40 GHz stability sweep at each corner
+stability: netlists layout
 	@mkdir -p build/stability
-	@for corner in $(STABILITY_CORNERS); do \
-	  echo "== stability, $$corner corner"; \
-	  rm -f build/stability/$$corner.log; \
-	  $(SIGNOFF) sim $(CROSSINGS) stability --corner $$corner > build/stability/$$corner.log 2>&1 \
-	    || { tail -20 build/stability/$$corner.log; exit 1; }; \
+	@echo "== stability, $(CORNERS)"
+	@$(SIGNOFF) sim $(CROSSINGS) stability --corner $(call joined,$(CORNERS)) --out build/stability \
+	  > build/stability.log 2>&1 || { tail -20 build/stability.log; exit 1; }
+	@$(PYTHON) scripts/corner_table.py --source extracted build/stability.log $(call joined,$(CORNERS)) $(STABILITY_FIGURES)
+
+# run op, sparam and noise at the crossings of process, supply, temperature and passives,
+# and the device margins there on the schematic, which alone keeps the device names
+crossings: netlists layout
+	@mkdir -p build/crossings
+	@echo "== op, sparam and noise, $(CROSSING_CORNERS)"
+	@$(SIGNOFF) sim $(CROSSINGS) op sparam noise --corner $(call joined,$(CROSSING_CORNERS)) --samples 0 \
+	  --out build/crossings/extracted > build/crossings.log 2>&1 || { tail -20 build/crossings.log; exit 1; }
+	@echo "== devices on the schematic, $(CROSSING_CORNERS)"
+	@$(SIGNOFF) sim $(CROSSINGS) devices --corner $(call joined,$(CROSSING_CORNERS)) --schematic \
+	  --out build/crossings/schematic >> build/crossings.log 2>&1 || { tail -20 build/crossings.log; exit 1; }
+	@$(PYTHON) scripts/corner_table.py --source "extracted, devices on the schematic" build/crossings.log \
+	  $(call joined,$(CROSSING_CORNERS)) $(CROSSING_FIGURES)
+
+# run the sparam bench over 20 mismatch samples at tt
+mismatch: netlists layout
+	@echo "== sparam over 20 mismatch samples, tt corner"
+	@$(SIGNOFF) sim signoff/lna.toml sparam --corner tt --samples 20 --out build/mismatch \
+	  > build/mismatch.log 2>&1 || { tail -20 build/mismatch.log; exit 1; }
+	@$(PYTHON) scripts/corner_table.py --source extracted build/mismatch.log tt $(MISMATCH_FIGURES)
+	@$(PYTHON) scripts/corner_table.py --source extracted --mismatch build/mismatch.log tt $(MISMATCH_FIGURES)
+
+# run sparam and NF on the RC extraction at tt and ss_hot, beside the C-only one,
+# and take the wiring resistance of M1's gate and source paths from it
+rc: netlists layout
+	@mkdir -p build/rc
+	@for parasitics in c rc; do \
+	  echo "== sparam and noise, tt and ss_hot corners, parasitics $$parasitics"; \
+	  $(SIGNOFF) sim $(CROSSINGS) sparam noise_totals --corner tt,ss_hot --samples 0 -D parasitics=$$parasitics \
+	    --out build/rc/$$parasitics > build/rc/$$parasitics.log 2>&1 || { tail -20 build/rc/$$parasitics.log; exit 1; }; \
+	  $(PYTHON) scripts/corner_table.py --source "extracted, $$parasitics" build/rc/$$parasitics.log tt,ss_hot $(RC_FIGURES); \
 	done
-	@$(PYTHON) scripts/stability_table.py build/stability $(STABILITY_CORNERS)
+	@echo "== wiring resistance, RC extraction"
+	@$(PYTHON) scripts/wiring_resistance.py build/rc/rc/spec/sparam/tt/cells.spice
 
 .DEFAULT_GOAL := $(extra_saved_goal)

@@ -22,7 +22,7 @@ def main():
     # Print one row a figure
     rows = [(bench, name, value) for bench in benches for name, value in figures(folder / f"{bench}.log", bench)]
     width = max(len(f"{bench}.{name}") for bench, name, _ in rows)
-    print(f"{'figure (schematic, tt)':<{width}}  value")
+    print(f"{'figure (extracted, tt)':<{width}}  value")
     for bench, name, value in rows:
         print(f"{bench + '.' + name:<{width}}  {value}")
 

@@ -17,7 +17,7 @@ from test_sparams import write_wrdata  # noqa: E402
 
 POST = ROOT / "benches" / "stability_post.py"
 DECK = ROOT / "benches" / "stability.sp"
-TABLE = ROOT / "scripts" / "stability_table.py"
+TABLE = ROOT / "scripts" / "corner_table.py"
 
 GRID = np.linspace(0.1e9, 40e9, 1996)
 FIGURES = ["k_min", "k_min_ghz", "mu_min", "mu_min_ghz", "delta_max", "delta_max_ghz"]
@@ -120,16 +120,19 @@ def test_post_garbled_file(tmp_path):
     assert result.stdout == ""
 
 
-# stability_table.py
+# corner_table.py
 
-def write_log(folder, corner, figures):
+STABILITY_FIGURES = ",".join(f"stability.{name}" for name in FIGURES)
+
+
+def write_log(folder, corner, figures, bench="stability"):
     text = ", ".join(f"{name}={value}" for name, value in figures.items())
-    (folder / f"{corner}.log").write_text(f"stability {corner}: {text}\nNot a sign-off.\n")
+    (folder / f"{corner}.log").write_text(f"{bench} {corner}: {text}\nNot a sign-off.\n")
 
 
-def run_table(folder, corners):
-    return subprocess.run([sys.executable, str(TABLE), str(folder), *corners], cwd=ROOT,
-                          capture_output=True, text=True, timeout=60)
+def run_table(folder, corners, figures=STABILITY_FIGURES, *options):
+    return subprocess.run([sys.executable, str(TABLE), "--source", "extracted", *options, str(folder),
+                           ",".join(corners), figures], cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
 def test_table(tmp_path):
@@ -139,9 +142,38 @@ def test_table(tmp_path):
     result = run_table(tmp_path, ["tt", "ff_cold"])
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert lines[0].split()[2:] == FIGURES
+    assert lines[0].split() == ["corner", "(extracted)"] + [f"stability.{name}" for name in FIGURES]
     assert lines[1].split() == ["tt", "1.5", "20.1", "1.0001", "0.1", "0.98", "40"]
     assert lines[2].split() == ["ff_cold", "1.4", "20.9", "1.0002", "0.1", "0.99", "40"]
+
+
+def test_table_two_benches(tmp_path):
+    print("table of figures from two benches on one log")
+    (tmp_path / "x1.log").write_text("op x1: ibias_v=0.7, mirror_error_pct=1.5\n"
+                                     "sparam x1: s21_min_db=11.2, s11_max_db=-9.1\n")
+    result = run_table(tmp_path, ["x1"], "sparam.s11_max_db,op.ibias_v,sparam.s21_min_db")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[1].split() == ["x1", "-9.1", "0.7", "11.2"]
+
+
+def test_table_one_log(tmp_path):
+    print("table of two corners from one log")
+    log = tmp_path / "both.log"
+    log.write_text("sparam tt: s21_min_db=11.5\nsparam ss_hot: s21_min_db=10.9\n")
+    result = run_table(log, ["ss_hot", "tt"], "sparam.s21_min_db")
+    assert result.returncode == 0, result.stderr
+    assert [line.split() for line in result.stdout.splitlines()[1:]] == [["ss_hot", "10.9"], ["tt", "11.5"]]
+
+
+def test_table_mismatch(tmp_path):
+    print("table of a mismatch line, range kept and sigma dropped")
+    (tmp_path / "tt.log").write_text("sparam tt: s11_max_db=-9.5, supply_ma=6.4\n"
+                                     "sparam tt mismatch: s11_max_db=-9.7..-9.3(sigma 0.1), supply_ma=6.2..6.6(sigma 0.09)\n")
+    result = run_table(tmp_path, ["tt"], "sparam.supply_ma,sparam.s11_max_db", "--mismatch")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[1].split() == ["tt", "mismatch", "6.2..6.6", "-9.7..-9.3"]
+    nominal = run_table(tmp_path, ["tt"], "sparam.supply_ma,sparam.s11_max_db")
+    assert nominal.stdout.splitlines()[1].split() == ["tt", "6.4", "-9.5"]
 
 
 def test_table_missing_figure(tmp_path):
@@ -150,7 +182,7 @@ def test_table_missing_figure(tmp_path):
     write_log(tmp_path, "ss_hot", {name: 1 for name in FIGURES if name != "mu_min"})
     result = run_table(tmp_path, ["tt", "ss_hot"])
     assert result.returncode != 0
-    assert "no mu_min at ss_hot" in result.stderr
+    assert "no stability.mu_min at ss_hot" in result.stderr
     assert result.stdout == ""
 
 
@@ -168,4 +200,12 @@ def test_table_failed_run(tmp_path):
     (tmp_path / "tt.log").write_text("error: stability.txt: file not found\n")
     result = run_table(tmp_path, ["tt"])
     assert result.returncode != 0
-    assert "no stability figures at tt" in result.stderr
+    assert "no stability.k_min at tt" in result.stderr
+
+
+def test_table_garbled_figure(tmp_path):
+    print("table from a log with a garbled figure")
+    (tmp_path / "tt.log").write_text("stability tt: k_min=1.5, mu_min\n")
+    result = run_table(tmp_path, ["tt"])
+    assert result.returncode != 0
+    assert "unreadable figure" in result.stderr

@@ -1,0 +1,125 @@
+# Wiring resistance of M1's gate and source paths
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# A piece of an RC-extracted net carries a suffix after two underscores
+# (gate__label0xt0, net_13_285__a_2657_5070t27) or a bare t or n and a number
+PIECE = re.compile(r"^(.*?)(?:x?[tn]\d+)$")
+CIN_SIDE = "57.6u"
+M1_SIZE = ("w=3.6u", "l=0.13u")
+
+
+def base(node):
+    node = node.split("__")[0]
+    match = PIECE.match(node)
+    return match[1] if match else node
+
+
+def read_core(path, cell="lna_core"):
+    """Resistors and M1 fingers of an RC-extracted core, and Cin's g1 node."""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"error: {path} not found")
+    lines = path.read_text().splitlines()
+    start = next((number for number, line in enumerate(lines) if line.lower().startswith(f".subckt {cell} ")), None)
+    if start is None:
+        raise SystemExit(f"error: {path} has no subcircuit {cell}")
+    resistors, fingers, cin = [], [], None
+    for line in lines[start + 1:]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".ends":
+            break
+        name = fields[0].lower()
+        if name.startswith("r"):
+            try:
+                resistors.append((fields[1], fields[2], float(fields[3])))
+            except (IndexError, ValueError):
+                raise SystemExit(f"error: {path}: unreadable resistor: {line}") from None
+        elif "cap_cmim" in fields and f"l={CIN_SIDE}" in fields:
+            cin = fields[2]
+        elif "sg13_lv_nmos" in fields and all(size in fields for size in M1_SIZE):
+            fingers.append(fields[1:5])
+    else:
+        raise SystemExit(f"error: {path}: {cell} has no .ends")
+    if cin is None:
+        raise SystemExit(f"error: {path}: no Cin ({CIN_SIDE} cap_cmim) in {cell}")
+    if not resistors:
+        raise SystemExit(f"error: {path}: no wiring resistors, so this is not an RC extraction")
+
+    # Keep the fingers whose gate is on Cin's g1 plate, which leaves out M3 and the dummies
+    g1 = base(cin)
+    fingers = [finger for finger in fingers if base(finger[1]) == g1]
+    if not fingers:
+        raise SystemExit(f"error: {path}: no M1 finger has its gate on {g1}")
+    return resistors, fingers, cin
+
+
+def resistance(resistors, start, ends):
+    """Resistance from node start to the nodes ends, all tied together."""
+    ground = set(ends)
+    if start in ground:
+        return 0.0
+
+    # Keep the wiring that start reaches
+    neighbours = {}
+    for a, b, _ in resistors:
+        neighbours.setdefault(a, set()).add(b)
+        neighbours.setdefault(b, set()).add(a)
+    reached, frontier = {start}, [start]
+    while frontier:
+        node = frontier.pop()
+        for other in neighbours.get(node, ()):
+            if other not in reached:
+                reached.add(other)
+                frontier.append(other)
+    missing = ground - reached
+    if missing:
+        raise SystemExit(f"error: no resistive path from {start} to {', '.join(sorted(missing)[:3])}")
+    resistors = [(a, b, ohm) for a, b, ohm in resistors if a in reached]
+    nodes = sorted(reached)
+    index = {node: number for number, node in enumerate(nodes)}
+    conductance = np.zeros((len(nodes), len(nodes)))
+    for a, b, ohm in resistors:
+        if ohm <= 0:
+            raise SystemExit(f"error: resistor of {ohm} ohm between {a} and {b}")
+        i, j = index[a], index[b]
+        conductance[i, i] += 1 / ohm
+        conductance[j, j] += 1 / ohm
+        conductance[i, j] -= 1 / ohm
+        conductance[j, i] -= 1 / ohm
+
+    # Drive 1 A into start with the ends at 0 V
+    free = [index[node] for node in nodes if node not in ground]
+    current = np.zeros(len(free))
+    current[free.index(index[start])] = 1.0
+    matrix = conductance[np.ix_(free, free)]
+    try:
+        voltage = np.linalg.solve(matrix, current)
+    except np.linalg.LinAlgError:
+        raise SystemExit(f"error: no resistive path from {start} to the far ends") from None
+    return float(voltage[free.index(index[start])])
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: wiring_resistance.py EXTRACTED.spice")
+    resistors, fingers, cin = read_core(sys.argv[1])
+    print(f"{len(resistors)} wiring resistors, {len(fingers)} M1 fingers", file=sys.stderr)
+
+    # Take Cin's plate to every gate, and the source pin to every source
+    gates = [gate for _, gate, _, _ in fingers]
+    sources = [node for drain, _, other, _ in fingers for node in (drain, other) if base(node).startswith("source")]
+    if len(sources) != len(fingers):
+        raise SystemExit(f"error: {len(sources)} source ends found for {len(fingers)} M1 fingers")
+    print(f"gate_path_ohm = {resistance(resistors, cin, gates):.6g}")
+    print(f"source_path_ohm = {resistance(resistors, 'source', sources):.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,16 @@
+* RC-extracted core for the wiring resistance test
+.subckt lna_core gate source drain1 source2 drain2 rfout en ibias vdd vss
+X1 gate__label0xt0 net_7_1__a_1_2t0 cap_cmim l=57.6u w=57.6u
+X2 drain1__label4xt1 net_7_1__a_1_2t3 source__label5xt1 vss sg13_lv_nmos w=3.6u l=0.13u
+X3 source__label5xt2 net_7_1__a_1_2t4 drain1__label4xt2 vss sg13_lv_nmos w=3.6u l=0.13u
+X4 net_9_9t1 net_9_9t2 vss vss sg13_lv_nmos w=3.6u l=0.13u
+X5 vss vss vss vss sg13_lv_nmos w=3.6u l=0.13u
+Rw0 gate gate__label0xt0 0.01
+Rw1 net_7_1__a_1_2t0 net_7_1__a_1_2t1 1.0
+Rw2 net_7_1__a_1_2t1 net_7_1__a_1_2t3 2.0
+Rw3 net_7_1__a_1_2t1 net_7_1__a_1_2t4 2.0
+Rw4 source source__label5xt0 0.5
+Rw5 source__label5xt0 source__label5xt1 1.0
+Rw6 source__label5xt0 source__label5xt2 1.0
+Rw7 net_9_9t1 net_9_9t2 5.0
+.ends lna_core

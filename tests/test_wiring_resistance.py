@@ -1,0 +1,66 @@
+# Wiring resistance script tests
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "scripts" / "wiring_resistance.py"
+CASE = ROOT / "tests" / "cases" / "rc_core.spice"
+
+
+def run(path):
+    return subprocess.run([sys.executable, str(SCRIPT), str(path)], cwd=ROOT, capture_output=True, text=True,
+                          timeout=60)
+
+
+def figures(result):
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def test_known_network():
+    print("two fingers behind a shared trunk, one of them turned round")
+    result = run(CASE)
+    assert result.returncode == 0, result.stderr
+    # 1 ohm of trunk, then two 2 ohm branches in parallel; 0.5 ohm, then two 1 ohm branches
+    assert figures(result) == {"gate_path_ohm": pytest.approx(2.0), "source_path_ohm": pytest.approx(1.0)}
+    assert "2 M1 fingers" in result.stderr
+
+
+def test_unequal_branches(tmp_path):
+    print("unequal gate branches in both orders")
+    for first, second in [(1.0, 3.0), (3.0, 1.0)]:
+        text = CASE.read_text().replace("t1 net_7_1__a_1_2t3 2.0", f"t1 net_7_1__a_1_2t3 {first}")
+        text = text.replace("t1 net_7_1__a_1_2t4 2.0", f"t1 net_7_1__a_1_2t4 {second}")
+        path = tmp_path / f"rc_core_{first}.spice"
+        path.write_text(text)
+        result = run(path)
+        assert result.returncode == 0, result.stderr
+        assert figures(result)["gate_path_ohm"] == pytest.approx(1.0 + 0.75)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("l=57.6u w=57.6u", "l=20u w=20u"), "no Cin"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("Rw")), "not an RC extraction"),
+    (lambda text: text.replace("Rw3 net_7_1__a_1_2t1 net_7_1__a_1_2t4 2.0", ""), "no resistive path"),
+    (lambda text: text.replace("Rw5 source__label5xt0 source__label5xt1 1.0", "Rw5 source__label5xt0 1.0"),
+     "unreadable resistor"),
+    (lambda text: text.replace(".ends lna_core", ""), "has no .ends"),
+    (lambda text: text.replace(".subckt lna_core", ".subckt other"), "no subcircuit lna_core"),
+])
+def test_bad_netlist(tmp_path, edit, message):
+    print(f"netlist that must fail: {message}")
+    path = tmp_path / "core.spice"
+    path.write_text(edit(CASE.read_text()))
+    result = run(path)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_missing_file(tmp_path):
+    print("netlist that does not exist")
+    result = run(tmp_path / "none.spice")
+    assert result.returncode != 0
+    assert "not found" in result.stderr

@@ -11,18 +11,44 @@ from rfmeasure.linearity import uniform_step
 # The bias counts as settled within this share of its step.
 SETTLE_SHARE = 0.01
 
-# The off current is read this long after the enable falls.
+# A smaller bias step means that the enable does not act.
+LEAST_STEP = 10e-3
+
+# The disabled bias is averaged over this span before the enable rises.
+BEFORE_SPAN = 5e-9
+
+# The bias must stay settled for this long before the enable falls, and the
+# enabled power is averaged over the same span, which ends GUARD before the fall.
+HOLD = 100e-9
+GUARD = 2e-9
+
+# The off current is read this long after the enable falls, over at least OFF_SPAN.
 OFF_DELAY = 300e-9
+OFF_SPAN = 50e-9
+
+# The gain is read over the last GAIN_PERIODS periods of the tone, after at
+# least LEAD_PERIODS of start-up, and its halves must agree within STEADY_DB.
+GAIN_PERIODS = 80
+LEAD_PERIODS = 20
+STEADY_DB = 0.01
 
 
 @dataclass
 class EnableResult:
     rise: float
     fall: float
-    gain_db: float
+    before: float
     settle: float
     power_w: float
     off_current: float
+
+
+@dataclass
+class GainResult:
+    gain_db: float
+    first_half_db: float
+    second_half_db: float
+    window: tuple
 
 
 def edges(time, enable, supply):
@@ -46,65 +72,94 @@ def tone_amplitude(values, step, frequency):
     return float(2 * np.abs(np.mean(values * np.exp(-phase))))
 
 
-def period_average(values, samples):
-    kernel = np.ones(samples) / samples
-    return np.convolve(values, kernel, mode="valid")
+def gain_db(values, step, tone, source_amplitude):
+    """Gain from the source EMF to the load, 2 |V(out)| / EMF."""
+    amplitude = tone_amplitude(values, step, tone)
+    if amplitude == 0:
+        raise MeasurementError(f"the output holds no tone at {tone / 1e9:g} GHz")
+    return float(20 * np.log10(2 * amplitude / source_amplitude))
 
 
-def measure(time, columns, tone, source_amplitude, supply):
-    """Gain, settling, power and off current of one enable pulse."""
+def measure_gain(time, output, enable, tone, source_amplitude, supply):
+    """Gain at the tone over the end of a run that holds the enable high throughout."""
     step = uniform_step(time)
-    rise, fall = edges(time, columns["en"], supply)
     period = round(1 / (tone * step))
     if abs(period * step * tone - 1) > 1e-6:
         raise MeasurementError(f"the step {step:g} s does not divide the tone's period")
+    if float(np.min(enable)) < 0.9 * supply:
+        raise MeasurementError(f"the gain run must hold the enable above 90 % of the {supply:g} V supply throughout")
 
-    # Take the last 200 periods before the fall as the settled window
-    stop = int(np.searchsorted(time, fall)) - 2 * period
-    start = stop - 200 * period
-    if start <= int(np.searchsorted(time, rise)):
-        raise MeasurementError("the enable pulse is too short for a settled window")
-    window = slice(start, stop)
-
-    # Gain from the source EMF to the load
-    amplitude = tone_amplitude(columns["out"][window], step, tone)
-    gain_db = 20 * np.log10(2 * amplitude / source_amplitude)
-
-    # Bias settling, the gate averaged over one period of the tone
-    averaged = period_average(columns["bias"], period)
-    centre = time[: len(averaged)] + 0.5 * (period - 1) * step
-    ahead = columns["bias"][time < rise]
-    if ahead.size < period:
-        raise MeasurementError("the run holds less than one period of the tone before the enable rises")
-    before = float(np.mean(ahead[-period:]))
-    final = float(np.mean(columns["bias"][window]))
-    band = SETTLE_SHARE * abs(final - before)
-    if band == 0:
-        raise MeasurementError("the bias does not move when the enable rises")
-    on = (centre >= rise) & (centre < time[stop])
-    outside = np.flatnonzero(on & (np.abs(averaged - final) > band))
-    settle = (centre[outside[-1]] - rise) if outside.size else 0.0
-    if outside.size and centre[outside[-1]] >= time[start]:
-        raise MeasurementError("the bias is still moving in the settled window")
-
-    # Reject a slow creep across the settled window
-    first = float(np.mean(columns["bias"][start:start + period]))
-    last = float(np.mean(columns["bias"][stop - period:stop]))
-    if abs(last - first) > 0.1 * band:
+    # Take the last whole periods, after the tone's start-up
+    length = GAIN_PERIODS * period
+    if len(time) < length + LEAD_PERIODS * period:
         raise MeasurementError(
-            f"the bias is still moving in the settled window ({1e3 * (last - first):.3g} mV across it)")
+            f"the gain run holds {len(time) * step * 1e9:.3g} ns, less than "
+            f"{(GAIN_PERIODS + LEAD_PERIODS) / tone * 1e9:.3g} ns of the tone")
+    start = len(time) - length
+    window = output[start:]
 
-    # Power from the supply and the reference
+    # Check that the amplitude is steady across the window
+    half = length // 2
+    first = gain_db(window[:half], step, tone, source_amplitude)
+    second = gain_db(window[half:], step, tone, source_amplitude)
+    if abs(second - first) > STEADY_DB:
+        raise MeasurementError(
+            f"the tone is not steady in the gain window: its halves differ by {second - first:+.4f} dB")
+
+    gain = gain_db(window, step, tone, source_amplitude)
+    return GainResult(gain, first, second, (float(time[start]), float(time[-1] + step)))
+
+
+def operating_point(time, values):
+    """Value at time zero, the operating point that a transient starts from."""
+    if len(time) == 0 or time[0] != 0:
+        raise MeasurementError("the run does not start at time zero, so it shows no operating point")
+    return float(values[0])
+
+
+def measure(time, columns, supply, enabled_bias):
+    """Settling, power and off current of one enable pulse.
+
+    enabled_bias is the bias of the macro enabled from time zero, which the
+    bias must approach after the enable rises.
+    """
+    time = np.asarray(time, dtype=float)
+    step = uniform_step(time)
+    rise, fall = edges(time, columns["en"], supply)
+    bias = columns["bias"]
+
+    # Bias settling against the enabled operating point
+    ahead = bias[(time >= rise - BEFORE_SPAN) & (time < rise)]
+    if ahead.size == 0:
+        raise MeasurementError(f"the run holds no sample in the {BEFORE_SPAN * 1e9:g} ns before the enable rises")
+    before = float(np.mean(ahead))
+    if abs(enabled_bias - before) < LEAST_STEP:
+        raise MeasurementError(
+            f"the bias moves {1e3 * abs(enabled_bias - before):.3g} mV when the enable rises, "
+            f"less than {LEAST_STEP * 1e3:g} mV")
+    band = SETTLE_SHARE * abs(enabled_bias - before)
+    on = (time >= rise) & (time < fall)
+    outside = np.flatnonzero(on & (np.abs(bias - enabled_bias) > band))
+    settle = float(time[outside[-1]] - rise) if outside.size else 0.0
+    if fall - rise - settle < HOLD:
+        raise MeasurementError(
+            f"the bias is not within {SETTLE_SHARE:.0%} of its step of the enabled "
+            f"{enabled_bias:.4g} V for the last {HOLD * 1e9:g} ns before the enable falls")
+
+    # Power from the supply and the reference, enabled and settled
+    held = (time >= fall - GUARD - HOLD) & (time < fall - GUARD)
+    if np.count_nonzero(held) < 2:
+        raise MeasurementError(f"the step {step:g} s leaves fewer than two samples for the enabled power")
     drawn = -columns["supply_current"]
-    power = float(np.mean(supply * drawn[window] + columns["bias_voltage"][window] * columns["bias_current"][window]))
+    power = float(np.mean(supply * drawn[held] + columns["bias_voltage"][held] * columns["bias_current"][held]))
 
     # Off current after the enable falls
     off = time >= fall + OFF_DELAY
-    if np.count_nonzero(off) < period:
-        raise MeasurementError(f"the run ends less than {OFF_DELAY * 1e9:g} ns after the enable falls")
+    if not off.any() or time[-1] - (fall + OFF_DELAY) < OFF_SPAN:
+        raise MeasurementError(f"the run ends less than {(OFF_DELAY + OFF_SPAN) * 1e9:g} ns after the enable falls")
     off_current = float(np.mean(drawn[off] + columns["bias_current"][off]))
 
-    return EnableResult(rise, fall, gain_db, settle, power, off_current)
+    return EnableResult(rise, fall, before, settle, power, off_current)
 
 
 def ac_gain_db(frequency, output, source, tone):

@@ -38,6 +38,7 @@ let loop = (v(xdut.source)-v(xdut.drain1))/(v(xdut.xcore.g1)-v(xdut.source))
 let gm1_zd1_3g168 = mag(loop[0])
 let gm1_zd1_3g96 = mag(loop[1])
 let gm1_zd1_4g752 = mag(loop[2])
-print gm1_zd1_3g168 gm1_zd1_3g96 gm1_zd1_4g752
+let gm1_zd1_max = vecmax(mag(loop))
+print gm1_zd1_3g168 gm1_zd1_3g96 gm1_zd1_4g752 gm1_zd1_max
 .endc
 .end

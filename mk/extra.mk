@@ -19,46 +19,56 @@ extra_saved_goal := $(.DEFAULT_GOAL)
 
 .PHONY: stability crossings mismatch rc
 
+# A missed row makes signoff sim exit 1 after it has printed every figure, so each
+# target prints its table first and fails at the end, to keep failures on record.
+
 # run the 40 GHz stability sweep at each corner
 stability: netlists layout
-	@mkdir -p build/stability
 	@echo "== stability, $(CORNERS)"
-	@$(SIGNOFF) sim $(CROSSINGS) stability --corner $(call joined,$(CORNERS)) --out build/stability \
-	  > build/stability.log 2>&1 || { tail -20 build/stability.log; exit 1; }
-	@$(PYTHON) scripts/corner_table.py --source extracted build/stability.log $(call joined,$(CORNERS)) $(STABILITY_FIGURES)
+	@status=0; \
+	$(SIGNOFF) sim $(CROSSINGS) stability --corner $(call joined,$(CORNERS)) --out build/stability/run \
+	  > build/stability.log 2>&1 || status=1; \
+	$(PYTHON) scripts/corner_table.py --source extracted build/stability.log $(call joined,$(CORNERS)) \
+	  $(STABILITY_FIGURES) && exit $$status
 
 # run op, sparam and noise at the crossings of process, supply, temperature and passives,
 # and the device margins there on the schematic, which alone keeps the device names
 crossings: netlists layout
-	@mkdir -p build/crossings
 	@echo "== op, sparam and noise, $(CROSSING_CORNERS)"
-	@$(SIGNOFF) sim $(CROSSINGS) op sparam noise --corner $(call joined,$(CROSSING_CORNERS)) --samples 0 \
-	  --out build/crossings/extracted > build/crossings.log 2>&1 || { tail -20 build/crossings.log; exit 1; }
-	@echo "== devices on the schematic, $(CROSSING_CORNERS)"
-	@$(SIGNOFF) sim $(CROSSINGS) devices --corner $(call joined,$(CROSSING_CORNERS)) --schematic \
-	  --out build/crossings/schematic >> build/crossings.log 2>&1 || { tail -20 build/crossings.log; exit 1; }
-	@$(PYTHON) scripts/corner_table.py --source "extracted, devices on the schematic" build/crossings.log \
-	  $(call joined,$(CROSSING_CORNERS)) $(CROSSING_FIGURES)
+	@status=0; \
+	$(SIGNOFF) sim $(CROSSINGS) op sparam noise --corner $(call joined,$(CROSSING_CORNERS)) --samples 0 \
+	  --out build/crossings/extracted > build/crossings.log 2>&1 || status=1; \
+	echo "== devices on the schematic, $(CROSSING_CORNERS)"; \
+	$(SIGNOFF) sim $(CROSSINGS) devices --corner $(call joined,$(CROSSING_CORNERS)) --schematic \
+	  --out build/crossings/schematic >> build/crossings.log 2>&1 || status=1; \
+	$(PYTHON) scripts/corner_table.py --source "extracted, devices on the schematic" build/crossings.log \
+	  $(call joined,$(CROSSING_CORNERS)) $(CROSSING_FIGURES) && grep '^row .*missed' build/crossings.log; \
+	exit $$status
 
 # run the sparam bench over 20 mismatch samples at tt
 mismatch: netlists layout
 	@echo "== sparam over 20 mismatch samples, tt corner"
-	@$(SIGNOFF) sim signoff/lna.toml sparam --corner tt --samples 20 --out build/mismatch \
-	  > build/mismatch.log 2>&1 || { tail -20 build/mismatch.log; exit 1; }
-	@$(PYTHON) scripts/corner_table.py --source extracted build/mismatch.log tt $(MISMATCH_FIGURES)
-	@$(PYTHON) scripts/corner_table.py --source extracted --mismatch build/mismatch.log tt $(MISMATCH_FIGURES)
+	@status=0; \
+	$(SIGNOFF) sim signoff/lna.toml sparam --corner tt --samples 20 --out build/mismatch \
+	  > build/mismatch.log 2>&1 || status=1; \
+	$(PYTHON) scripts/corner_table.py --source extracted build/mismatch.log tt $(MISMATCH_FIGURES) && \
+	$(PYTHON) scripts/corner_table.py --source extracted --mismatch build/mismatch.log tt $(MISMATCH_FIGURES) && \
+	exit $$status
 
 # run sparam and NF on the RC extraction at tt and ss_hot, beside the C-only one,
-# and take the wiring resistance of M1's gate and source paths from it
+# and take the wiring resistance of M1's and M2's paths from it
 rc: netlists layout
 	@mkdir -p build/rc
-	@for parasitics in c rc; do \
+	@status=0; \
+	for parasitics in c rc; do \
 	  echo "== sparam and noise, tt and ss_hot corners, parasitics $$parasitics"; \
 	  $(SIGNOFF) sim $(CROSSINGS) sparam noise_totals --corner tt,ss_hot --samples 0 -D parasitics=$$parasitics \
-	    --out build/rc/$$parasitics > build/rc/$$parasitics.log 2>&1 || { tail -20 build/rc/$$parasitics.log; exit 1; }; \
-	  $(PYTHON) scripts/corner_table.py --source "extracted, $$parasitics" build/rc/$$parasitics.log tt,ss_hot $(RC_FIGURES); \
-	done
-	@echo "== wiring resistance, RC extraction"
-	@$(PYTHON) scripts/wiring_resistance.py build/rc/rc/spec/sparam/tt/cells.spice
+	    --out build/rc/$$parasitics > build/rc/$$parasitics.log 2>&1 || status=1; \
+	  $(PYTHON) scripts/corner_table.py --source "extracted, $$parasitics" build/rc/$$parasitics.log tt,ss_hot \
+	    $(RC_FIGURES) || exit 1; \
+	  grep '^row .*missed' build/rc/$$parasitics.log; \
+	done; \
+	echo "== wiring resistance, RC extraction"; \
+	$(PYTHON) scripts/wiring_resistance.py build/rc/rc/spec/sparam/tt/cells.spice && exit $$status
 
 .DEFAULT_GOAL := $(extra_saved_goal)

@@ -1,26 +1,23 @@
 # Wiring resistance of M1's gate and source paths
 
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 # A piece of an RC-extracted net carries a suffix after two underscores
-# (gate__label0xt0, net_13_285__a_2657_5070t27) or a bare t or n and a number
-PIECE = re.compile(r"^(.*?)(?:x?[tn]\d+)$")
+# (gate__label0xt0, net_13_285__a_2657_5070t27)
 CIN_SIDE = "57.6u"
 M1_SIZE = ("w=3.6u", "l=0.13u")
+M2_SIZE = ("w=3.2u", "l=0.2u")
 
 
 def base(node):
-    node = node.split("__")[0]
-    match = PIECE.match(node)
-    return match[1] if match else node
+    return node.split("__")[0]
 
 
 def read_core(path, cell="lna_core"):
-    """Resistors and M1 fingers of an RC-extracted core, and Cin's g1 node."""
+    """Resistors, M1 and M2 fingers of an RC-extracted core, and Cin's g1 node."""
     path = Path(path)
     if not path.is_file():
         raise SystemExit(f"error: {path} not found")
@@ -28,7 +25,7 @@ def read_core(path, cell="lna_core"):
     start = next((number for number, line in enumerate(lines) if line.lower().startswith(f".subckt {cell} ")), None)
     if start is None:
         raise SystemExit(f"error: {path} has no subcircuit {cell}")
-    resistors, fingers, cin = [], [], None
+    resistors, fingers, cascode, cin = [], [], [], None
     for line in lines[start + 1:]:
         fields = line.split()
         if not fields or fields[0].startswith("*"):
@@ -45,6 +42,8 @@ def read_core(path, cell="lna_core"):
             cin = fields[2]
         elif "sg13_lv_nmos" in fields and all(size in fields for size in M1_SIZE):
             fingers.append(fields[1:5])
+        elif "sg13_lv_nmos" in fields and all(size in fields for size in M2_SIZE):
+            cascode.append(fields[1:5])
     else:
         raise SystemExit(f"error: {path}: {cell} has no .ends")
     if cin is None:
@@ -57,7 +56,9 @@ def read_core(path, cell="lna_core"):
     fingers = [finger for finger in fingers if base(finger[1]) == g1]
     if not fingers:
         raise SystemExit(f"error: {path}: no M1 finger has its gate on {g1}")
-    return resistors, fingers, cin
+    if not cascode:
+        raise SystemExit(f"error: {path}: no M2 finger ({' '.join(M2_SIZE)})")
+    return resistors, fingers, cascode, cin
 
 
 def resistance(resistors, start, ends):
@@ -106,19 +107,25 @@ def resistance(resistors, start, ends):
     return float(voltage[free.index(index[start])])
 
 
+def channel_ends(fingers, pin):
+    """The drain or source end of each finger that lies on the pin's net."""
+    ends = [node for drain, _, other, _ in fingers for node in (drain, other) if base(node) == pin]
+    if len(ends) != len(fingers):
+        raise SystemExit(f"error: {len(ends)} ends on {pin} found for {len(fingers)} fingers")
+    return ends
+
+
 def main():
     if len(sys.argv) != 2:
         raise SystemExit("usage: wiring_resistance.py EXTRACTED.spice")
-    resistors, fingers, cin = read_core(sys.argv[1])
-    print(f"{len(resistors)} wiring resistors, {len(fingers)} M1 fingers", file=sys.stderr)
+    resistors, fingers, cascode, cin = read_core(sys.argv[1])
+    print(f"{len(resistors)} wiring resistors, {len(fingers)} M1 and {len(cascode)} M2 fingers", file=sys.stderr)
 
-    # Take Cin's plate to every gate, and the source pin to every source
+    # Take Cin's plate to every gate, and each pin to the fingers' ends on it
     gates = [gate for _, gate, _, _ in fingers]
-    sources = [node for drain, _, other, _ in fingers for node in (drain, other) if base(node).startswith("source")]
-    if len(sources) != len(fingers):
-        raise SystemExit(f"error: {len(sources)} source ends found for {len(fingers)} M1 fingers")
     print(f"gate_path_ohm = {resistance(resistors, cin, gates):.6g}")
-    print(f"source_path_ohm = {resistance(resistors, 'source', sources):.6g}")
+    for name, group in [("source", fingers), ("drain1", fingers), ("source2", cascode), ("drain2", cascode)]:
+        print(f"{name}_path_ohm = {resistance(resistors, name, channel_ends(group, name)):.6g}")
 
 
 if __name__ == "__main__":

@@ -24,9 +24,13 @@ def test_known_network():
     print("two fingers behind a shared trunk, one of them turned round")
     result = run(CASE)
     assert result.returncode == 0, result.stderr
-    # 1 ohm of trunk, then two 2 ohm branches in parallel; 0.5 ohm, then two 1 ohm branches
-    assert figures(result) == {"gate_path_ohm": pytest.approx(2.0), "source_path_ohm": pytest.approx(1.0)}
-    assert "2 M1 fingers" in result.stderr
+    # Gate: 1 ohm of trunk, then two 2 ohm branches in parallel. Source: 0.5 ohm, then two
+    # 1 ohm branches. drain1: 3 and 1 ohm in parallel. source2: 4 ohm to the first finger,
+    # which ties the second through 4 more. drain2: two 2 ohm branches.
+    assert figures(result) == {"gate_path_ohm": pytest.approx(2.0), "source_path_ohm": pytest.approx(1.0),
+                               "drain1_path_ohm": pytest.approx(0.75), "source2_path_ohm": pytest.approx(4.0),
+                               "drain2_path_ohm": pytest.approx(1.0)}
+    assert "2 M1 and 2 M2 fingers" in result.stderr
 
 
 def test_unequal_branches(tmp_path):
@@ -48,6 +52,8 @@ def test_unequal_branches(tmp_path):
     (lambda text: text.replace("Rw5 source__label5xt0 source__label5xt1 1.0", "Rw5 source__label5xt0 1.0"),
      "unreadable resistor"),
     (lambda text: text.replace(".ends lna_core", ""), "has no .ends"),
+    (lambda text: text.replace("w=3.2u l=0.2u", "w=3u l=0.2u"), "no M2 finger"),
+    (lambda text: text.replace("X7 source2__label6xt2", "X7 net_3t1"), "1 ends on source2 found for 2 fingers"),
     (lambda text: text.replace(".subckt lna_core", ".subckt other"), "no subcircuit lna_core"),
 ])
 def test_bad_netlist(tmp_path, edit, message):

@@ -106,6 +106,26 @@ proc cut {type x1 y1 x2 y2} {
     lappend cuts [list $type $x1 $y1 $x2 $y2]
 }
 
+# Cut a long via region as blocks along its length, with plain metal between them.
+# Magic's resistance extraction takes a contact region as one metal, so a cut along a whole
+# strap hides the parallel metal above or below it.
+proc via_blocks {type x1 y1 x2 y2 {block 1.5} {space 1.0}} {
+    set along_x [expr {$x2 - $x1 >= $y2 - $y1}]
+    set start [expr {$along_x ? $x1 : $y1}]
+    set end [expr {$along_x ? $x2 : $y2}]
+    set count [expr {max(1, int(($end - $start + $space) / ($block + $space)))}]
+    set step [expr {$count > 1 ? ($end - $start - $block) / ($count - 1) : 0.0}]
+    for {set index 0} {$index < $count} {incr index} {
+        set low [expr {$start + $index * $step}]
+        set high [expr {min($end, $low + $block)}]
+        if {$along_x} {
+            cut $type $low $y1 $high $y2
+        } else {
+            cut $type $x1 $low $x2 $high
+        }
+    }
+}
+
 proc stack {from to x1 y1 x2 y2} {
     for {set level $from} {$level < $to} {incr level} {
         via via$level $x1 $y1 $x2 $y2
@@ -306,11 +326,22 @@ foreach strips [list $left_strips $right_strips] {
     }
 }
 
-# drain1 bar over the fingers on Metal4, out past the right dummy to the pin
-set drain1_x [+ $ring_right 0.5]
-rect metal4 [- [lindex $left_strips 0] 0.2] $drain_bar_bottom [+ $drain1_x 2.0] $drain_bar_top
-rect metal4 $drain1_x 0 [+ $drain1_x 2.0] $drain_bar_top
-pin drain1 metal4 $drain1_x 0 [+ $drain1_x 2.0] 1.0
+# drain1 bar over the fingers on Metal4 and Metal5, with a TopMetal1 strap over both halves
+# Metal5 stops at each half, to clear the vb riser between them. A Metal3 bar was left out,
+# because its edge beside g1's Metal3 added more Miller capacitance than it saved resistance.
+set drain_bar_middle [expr {($drain_bar_bottom + $drain_bar_top) / 2.0}]
+set drain_bar_left [- [lindex $left_strips 0] 0.2]
+set drain_bar_right [+ [lindex $right_strips end] 0.2]
+rect metal4 $drain_bar_left $drain_bar_bottom $drain_bar_right $drain_bar_top
+foreach strips [list $left_strips $right_strips] {
+    set x1 [- [lindex $strips 0] 0.2]
+    set x2 [+ [lindex $strips end] 0.2]
+    rect metal5 $x1 $drain_bar_bottom $x2 $drain_bar_top
+    via_blocks via4 [+ $x1 0.06] [+ $drain_bar_bottom 0.06] [- $x2 0.06] [- $drain_bar_top 0.06]
+    via_blocks via5 $x1 $drain_bar_bottom $x2 $drain_bar_top
+}
+rect metal6 [- $drain_bar_left 0.4] [- $drain_bar_middle 0.82] [+ $drain_bar_right 0.4] [+ $drain_bar_middle 0.82]
+set feed_x [+ $ring_right 0.5]
 
 # M3's strips and gate
 lassign [dict get $row m3] m3_strips m3_strip_bottom m3_strip_top m3_gate_bottom m3_gate_top
@@ -318,22 +349,21 @@ set m3_gate [expr {($m3_drain + $m3_source) / 2.0}]
 
 # g1 over the gate bars of each half, up to Cin's bottom plate
 # The halves join through the plate, because M3's gate (vb) leaves upward between them.
-set g1_left [- [lindex $left_strips 0] 0.2]
+# Metal2 over each gate bar is raised for a second row of via2, and Metal3 and Metal4
+# sheets rise under the plate, so every via level is a full array.
 set g1_right [+ $row_end 4.0]
-rect metal3 $g1_left $gate_bottom [+ [lindex $left_strips end] 0.1] [+ $gate_bottom 1.0]
-rect metal3 [- [lindex $right_strips 0] 0.1] $gate_bottom $g1_right [+ $gate_bottom 1.0]
-set straps_per_half 3
+set sheet_top [+ $band_top 3.0]
 foreach strips [list $left_strips $right_strips] {
-    cut via2 [lindex $strips 0] [+ $gate_bottom 0.045] [lindex $strips end] [- $gate_top 0.045]
-    set first [- [lindex $strips 0] 0.1]
-    set pitch [expr {([lindex $strips end] - 2.0 - $first) / ($straps_per_half - 1)}]
-    for {set strap 0} {$strap < $straps_per_half} {incr strap} {
-        set x [expr {$first + $strap * $pitch}]
-        via via3 [+ $x 0.1] [+ $gate_bottom 0.4] [+ $x 1.9] [+ $gate_bottom 0.9]
-        rect metal4 $x [+ $gate_bottom 0.34] [+ $x 2.0] [+ $band_top 0.41]
-        via via4 [+ $x 0.1] [+ $band_top 0.05] [+ $x 1.9] [+ $band_top 0.35]
-    }
+    set x1 [- [lindex $strips 0] 0.1]
+    set x2 [+ [lindex $strips end] 0.1]
+    rect metal2 $x1 $gate_bottom $x2 [+ $gate_top 0.45]
+    cut via2 [lindex $strips 0] [+ $gate_bottom 0.045] [lindex $strips end] [+ $gate_top 0.4]
+    rect metal3 $x1 $gate_bottom $x2 [- $band_top 0.3]
+    rect metal4 $x1 [+ $gate_top 0.5] $x2 $sheet_top
+    cut via3 [+ $x1 0.06] [+ $gate_top 0.56] [- $x2 0.06] [- $band_top 0.36]
+    cut via4 [+ $x1 0.06] [+ $band_top 0.1] [- $x2 0.06] [- $sheet_top 0.06]
 }
+rect metal3 [- [lindex $right_strips 0] 0.1] $gate_bottom $g1_right [+ $gate_bottom 1.0]
 
 # vb from M3's gate bar down a Metal5 riser, over the drain1 and source straps
 # The via2 cut region is 0.2 um tall: at 0.19 um Magic draws no cut.
@@ -349,6 +379,13 @@ foreach type {via2 via3 via4} {
     cut $type [- $riser_x 0.1] $cut_y1 [+ $riser_x 0.1] $cut_y2
 }
 rect metal5 [- $riser_x 0.2] [- $logic_y 1.2] [+ $riser_x 0.2] [+ $cut_y2 0.06]
+
+# drain1 pin at the foot of a TopMetal1 leg from the middle of the strap
+# The leg stops a TopMetal1 space above the vdd rail.
+set drain1_bottom [+ $vdd_rail_top 1.7]
+set drain1_half 3.0
+rect metal6 [- $riser_x $drain1_half] $drain1_bottom [+ $riser_x $drain1_half] $drain_bar_middle
+pin drain1 metal6 [- $riser_x $drain1_half] $drain1_bottom [+ $riser_x $drain1_half] [+ $drain1_bottom 2.0]
 
 # Cin: bottom plate (Metal5) on g1, top plate (TopMetal1) on gate.
 # The bottom plate's substrate capacitance then sits beside Cgs1, where the Cex retune
@@ -373,12 +410,12 @@ rect metal5 $cex_x1 [- $band_top 2.4] $cex_x2 [+ $band_top 0.3]
 pin source metal4 0 $bus_bottom 1.0 $bus_top
 
 # Rfeed: vb at the bottom head, g1 at the top head
-set rfeed [place rfeed rhigh [+ $drain1_x 3.0] $ring_bottom w $rfeed_w l $rfeed_l bar 0]
+set rfeed [place rfeed rhigh [+ $feed_x 3.0] $ring_bottom w $rfeed_w l $rfeed_l bar 0]
 lassign [res_geometry $rfeed $rfeed_w $rfeed_l] rfeed rfeed_bottom rfeed_top
 lassign $rfeed_top x1 y1 x2 y2
-rect metal2 [- $drain1_x 0.5] $y1 $x2 $y2
-rect metal2 [- $drain1_x 0.5] $y1 [- $drain1_x 0.1] [+ $gate_top 0.3]
-via via2 [- $drain1_x 0.45] [+ $gate_bottom 0.1] [- $drain1_x 0.15] [+ $gate_top 0.2]
+rect metal2 [- $feed_x 0.5] $y1 $x2 $y2
+rect metal2 [- $feed_x 0.5] $y1 [- $feed_x 0.1] [+ $gate_top 0.3]
+via via2 [- $feed_x 0.45] [+ $gate_bottom 0.1] [- $feed_x 0.15] [+ $gate_top 0.2]
 lassign $rfeed_bottom x1 y1 x2 y2
 rect metal2 $x1 $vb_track $x2 $y2
 
@@ -421,9 +458,17 @@ foreach centre $cg_strips {
     }
     incr k
 }
+
+# source2 pin at the foot of a wide Metal4 and Metal5 leg from the middle of the bus
+# Metal5 stops short of the TopMetal1 vdd rail.
 set source2_x [expr {($cg_bus_left + $cg_bus_right) / 2.0}]
-rect metal4 [- $source2_x 1.0] 0 [+ $source2_x 1.0] [+ $bus_bottom 0.5]
-pin source2 metal4 [- $source2_x 1.0] 0 [+ $source2_x 1.0] 1.0
+set source2_half 5.0
+set x1 [- $source2_x $source2_half]
+set x2 [+ $source2_x $source2_half]
+rect metal4 $x1 0 $x2 [+ $bus_bottom 0.5]
+rect metal5 $x1 [+ $vdd_rail_top 0.6] $x2 [- $cg_bus_top 0.1]
+via_blocks via4 [+ $x1 0.06] [+ $vdd_rail_top 0.66] [- $x2 0.06] [- $cg_bus_top 0.16]
+pin source2 metal4 $x1 0 $x2 1.0
 
 # vcas over the gate bar, up to Ccas's top plate
 rect metal3 [lindex $cg_strips 0] $cg_gate_bottom [lindex $cg_strips end] [+ $cg_gate_bottom 1.0]
@@ -458,11 +503,13 @@ lassign $cout cout_x1 cout_y1 cout_x2 cout_y2
 set tap_top [expr {max($cg_drain_top, $cout_y2 + 2.0)}]
 require {$tap_top + 1.0 <= $band_top} "Cout of $cout_side um leaves no room for its drain2 tap"
 
-# drain2 bar over the fingers on Metal4, out to Rdamp and Cout
+# drain2 bar over the fingers on Metal4 and Metal5, out to Rdamp and Cout
 set x [- $cg_ring_right 0.6]
 rect metal3 $x $cg_drain_bottom [+ $cg_ring_right 7.0] $cg_drain_top
 via via3 [+ $x 0.1] [+ $cg_drain_bottom 0.1] [+ $cg_ring_right 6.9] [- $cg_drain_top 0.1]
 rect metal4 [- [lindex $cg_strips 1] 0.2] $cg_drain_bottom [- $cout_x2 0.6] $cg_drain_top
+rect metal5 [- [lindex $cg_strips 1] 0.2] $cg_drain_bottom [- $cout_x1 1.0] $cg_drain_top
+via_blocks via4 [- [lindex $cg_strips 1] 0.14] [+ $cg_drain_bottom 0.06] [- $cout_x1 1.06] [- $cg_drain_top 0.06]
 pin drain2 metal4 [+ $cg_ring_right 0.1] $cg_drain_bottom [+ $cg_ring_right 1.4] $cg_drain_top
 lassign $rdamp_top x1 y1 x2 y2
 rect metal2 $x1 [expr {min($y1, $cg_drain_bottom)}] $x2 [expr {max($y2, $cg_drain_top)}]

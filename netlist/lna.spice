@@ -3,7 +3,7 @@
 .include lna_coil.spice
 
 * coil values
-.param lna_lg=3.54n lna_ls=0.47n lna_li=0.45n lna_lout=5.05n
+.param lna_lg=3.47n lna_ls=0.46n lna_li=0.45n lna_lout=5.18n
 
 .subckt lna rfin rfout en ibias vdd vss
 

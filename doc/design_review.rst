@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, from the specification, the locked
-limits and the plan alone, by hand calculation and small linear models. A second review
-of the plan added case 10. The table gives, for each case, the fix that the first cut
-carries and the run that covers it. Figures are from the schematic with estimated wire
-loads, from ``signoff run signoff/lna.toml`` unless a bench is named.
+limits and the plan alone, with worked numeric cases and small linear models in Python and
+no circuit simulation. A second review of the plan added case 10. The first cut, once
+landed, was reviewed again by reading its files and running copies of its benches, which
+added cases R1 to R11. The table gives, for each case, the fix that the design carries and
+the run that covers it. Figures are from the extracted core, from the runs that
+``doc/design.rst`` names, unless a bench or the schematic is named.
 
 .. list-table::
    :header-rows: 1
@@ -14,7 +16,7 @@ loads, from ``signoff run signoff/lna.toml`` unless a bench is named.
    * - #
      - Failing case
      - Severity
-     - Fix in the first cut
+     - Fix
      - Covered by
    * - 1
      - Cgd1 feeds back through drain1, which Li makes inductive. The gate then sees a
@@ -22,34 +24,34 @@ loads, from ``signoff run signoff/lna.toml`` unless a bench is named.
        with Li resonating in the band Re{Zin} turns negative near 1.5 GHz at ff_cold.
      - serious
      - The Miller term enters the Re{Zin}, resonance and Q equations (doc/design.rst).
-       Li is 0.9 nH and resonates with the M2 side of the interstage near 11 GHz, well
-       above the band. Re{Zin} is 43 to 51 ohm at the band edges and centre over the corners,
-       and its least value from 0.1 to 12 GHz is 25 ohm (ff_cold), never negative.
-       The bound of 2 on |gm1 Zd1| that this fix sets is not met: the op bench gives 2.3 to 2.5 in
-       the band at tt and up to 2.9 at ff_cold (pending row miller_bound).
+       Li is 0.45 nH and resonates with the M2 side of the interstage above 12 GHz.
+       Re{Zin} is 36 to 41 ohm at the band edges and centre over the corners, and its
+       least value from 0.1 to 12 GHz is 24 ohm (ff_cold), never negative. |gm1 Zd1| is
+       1.47 to 1.90 in the band over the corners, within the bound of 2 (row miller).
      - s11 and k rows at every corner; the sparam bench prints rezin_3g168_ohm,
        rezin_4g_ohm, rezin_4g752_ohm and rezin_min_ohm; the op bench prints gm1 Zd1
    * - 2
      - A wide M1 does not give the input capacitance that was assumed, and the loop Q
        and Lg grow.
      - serious
-     - M1 was sized from the kit's figures (op bench: Cgs1 183 fF, Cgd1 97 fF, gm1
-       59 mS at tt). A small gate-source cap_cmim (Cex) trims Ct, Cin is 5 pF, more
-       than ten times Ct, and Ls follows from Ct and gm1.
-     - s11 row; the op bench prints m1_cgs_ff, m1_cgd_ff and m1_gm_ms
+     - M1 was sized from the kit's figures (devices bench, schematic: Cgs1 182 fF, Cgd1
+       96 fF, gm1 59.1 mS at tt). A small gate-source cap_cmim (Cex) trims Ct, Cin is
+       5 pF, more than ten times Ct, and Ls follows from Ct and gm1.
+     - s11 row; the devices bench prints m1_cgs_ff, m1_cgd_ff and m1_gm_ms
    * - 3
      - A loop Q of 1.0 leaves 0.45 dB of S11 margin at tt and misses at ss_hot.
      - serious
-     - The loop Q taken from the reactance slope across the band is 0.74. S11 is at
-       most -9.1 dB at every corner, and the gain lost to the low Q is bought back
-       with current (6.4 mA).
-     - s11 row at every corner; crossing runs (pending)
+     - The sparam bench gives a loaded Q of 0.80 to 0.88 over the corners. S11 is at
+       most -8.66 dB at every corner and crossing, and the gain lost to the low Q is
+       bought back with current (6.3 mA at tt).
+     - s11 row at every corner; make crossings
    * - 4
      - With en low, a pull-down on vb sinks the 100 uA reference, so the disabled
        macro still takes 100 uA.
      - serious
-     - A transmission gate in series from ibias to M3 opens with en low, and a
-       pull-down holds vb. off_ua is I(vdd) plus I(ibias) with the reference left on.
+     - The switch Msw in M3's source opens the reference path with en low, the
+       transmission gate from ibias to vb opens, and a pull-down holds vb. off_ua is
+       I(vdd) plus I(ibias) with the reference left on.
      - power_down row at every corner (function bench)
    * - 5
      - The noise table used four times the drain-noise term and gave only 4 GHz
@@ -60,41 +62,121 @@ loads, from ``signoff run signoff/lna.toml`` unless a bench is named.
      - nf row at every corner; noise bench shares
    * - 6
      - The S12 budget left out the output conductance of M2, which runs at
-       Vds = Vgs2 with gm/gds near 15.
+       Vds = Vgs2 with gm/gds near 15 at L 0.13 um.
      - moderate
-     - gm2/gds2 is 18 at tt and 20 at ff_cold with L 0.13 um, so M2 got L 0.2 um as
-       the review's fix asks. S12 is at most -32.4 dB from 1 to 8 GHz (ff_cold).
-     - s12 row at ff_cold; op bench prints m2_gm_over_gds
+     - M2 has L 0.2 um, at which the devices bench (schematic) gives gm2/gds2 of 17.7 at
+       tt and 19.5 at ff_cold. S12 is at most -31.2 dB from 1 to 8 GHz over the
+       corners and crossings (ff_hot_low).
+     - s12 row at every corner; devices bench prints m2_gm_over_gds
    * - 7
      - A fault that leaves Li out moves S21 by only 1.2 to 1.9 dB, so no row fails and
        the fault entry itself fails.
      - moderate
-     - Faults are unmistakable slips. Ls typed ten times too large is planted and fails
-       the s11 row. Li typed ten times too large waits for the model (pending).
+     - Faults are unmistakable slips. Ls typed ten times too large fails the s11 row.
+       Li typed ten times too large waits for the model (pending).
      - the [[fault]] entries in signoff/lna.toml
    * - 8
      - Only S21 is locked on the core, so NF, S11, K, delta and S12 could pass on the
        schematic alone, and C-only extraction drops the wiring resistance.
      - moderate
-     - Not covered yet. Once drawn, lna_core is listed in signoff/lna.toml with its
-       layout key so every row runs on the extracted netlist, and one RC run bounds
-       the wiring resistance.
-     - pending rows layout_core and rc_extraction
+     - lna_core is listed in signoff/lna.toml with its layout, so every row runs on the
+       extracted core. ``make rc`` runs S21, S11 and NF on an RC extraction and prints the
+       wiring resistance of M1's and M2's paths (doc/design.rst, RC extraction).
+     - every row of signoff/lna.toml; make rc
    * - 9
      - Inductance in the bypass path of the cascode gate gives a negative resistance
        at the M2 source.
      - minor
-     - Ccas (4 pF cap_cmim) sits at the M2 gate. The short, wide connection is a layout
-       rule for the core.
-     - k row at ff_cold (K at least 2.0); layout_core (pending)
+     - Ccas (4.1 pF cap_cmim) sits over M2's gate bar, with its top plate brought down
+       across the width of M2's row.
+     - k row at every corner (K at least 2.06); make stability
    * - 10
      - Every bench drove vdd from an ideal source and no block bypassed vdd. With 3 nH of
        supply lead in series with Lout, the case estimated 1.7 dB less S21 at ss_hot,
        which no row would have seen.
      - serious
-     - lna_cg holds a 20 pF cap_cmim bypass from vdd to vss beside the Lout and Rdamp
-       return, and every bench feeds vdd through 0.5 ohm and 3 nH (benches/supply.spice).
-     - s21, k and function rows at every corner. The case held: with the bypass left
-       out, S21 falls to 9.3 dB at ss_hot (schematic, the faults check of
-       ``signoff run``), and the planted fault no_supply_bypass keeps that case in the
-       s21 row.
+     - lna_cg holds a 20 pF cap_cmim bypass from vdd to vss, and every bench feeds vdd
+       through 0.5 ohm and 3 nH (benches/supply.spice).
+     - s21, k and function rows at every corner. The planted fault no_supply_bypass
+       takes the bypass out of the schematic and the layout, and S21 at ss_hot then
+       falls to 9.83 dB at ss_hot, under the s21 row (faults check of ``signoff run``).
+   * - R1
+     - Layout capacitance: 30 fF more on gate, g1 and drain2 put S21 at 9.81 dB at ss_hot,
+       and 31 fF on g1 with 10 fF from g1 to drain1 and 30 fF on drain1 put S11 at
+       -7.47 dB. Cin's bottom plate alone is about 31 fF on g1.
+     - serious
+     - The core is drawn and every row runs on its extraction. The drain-to-source
+       coupling of M1 and M2 was cut from 72 and 45 fF to 31 and 15 fF. The coils, Cex,
+       Cout and Rdamp were retuned on the extracted core. The least margins are
+       0.53 dB on S21 and 0.66 dB on S11, at the slow corners, short of the 1 dB aimed
+       at (doc/design.rst, Margins).
+     - every row of signoff/lna.toml and signoff/lna_core.toml; make crossings
+   * - R2
+     - M3 is no replica: it runs at Vds = Vgs while M1 runs at vdd - Vgs2, so the ratio is
+       61 to 72 against the drawn 82, and M1 has 0.14 V of Vds - Vdsat at 1.08 V.
+     - serious
+     - A replica cascode M4 on vcas holds M3's drain at M1's, and Rli and Rls copy the
+       coils' DC drops. The ratio is 63.0 to 66.2 against the drawn 64, and M1 has 0.174
+       to 0.178 V of Vds - Vdsat at 1.08 V (devices bench, schematic).
+     - rows mirror and ibias_compliance at every corner; devices bench
+   * - R3
+     - The ibias pin sits at 0.80 to 0.87 V, so the bench's reference delivers 90 to 97 uA
+       on its own 1.2 V and 78.5 uA at ss_hot when run from the supply.
+     - serious
+     - The switch left the reference path for M3's source, so the pin sits at about Vgs3,
+       0.60 to 0.71 V. The bench's reference runs from the supply voltage and delivers
+       93.9 to 99.7 uA, which the op bench prints (ibias_ua). The reference must hold
+       100 uA with the pin at up to 0.8 V.
+     - row ibias_compliance (at most 0.8 V) at every corner
+   * - R4
+     - as_printed on off_ua turns off signoff's guard against a negative or unit-slipped
+       figure on the power_down row, with no reason.
+     - serious
+     - Removed.
+     - power_down row
+   * - R5
+     - The function bench's 10 ps step reads the transient gain 0.44 dB below S21 at
+       4 GHz.
+     - moderate
+     - The gain comes from a 25 ns run at a 2.5 ps step with en held high, and reads
+       within 0.033 dB of the small-signal gain at every corner.
+     - function bench, gain_vs_s21_db
+   * - R6
+     - The upper-band macro (6 to 10.6 GHz) is not in signoff/pending.
+     - minor
+     - Listed (upper_band).
+     - signoff/pending
+   * - R7
+     - Machine paths in tracked files: a default PDK_ROOT in mk/xschem.mk and a fixed HOME
+       in .ci/run.
+     - minor
+     - The make files fail with a plain message when PDK_ROOT does not hold the kit, and
+       the fallback HOME is under build/.
+     - .ci/run with an empty HOME
+   * - R8
+     - K's least value sits at the 12 GHz edge of the sweep, and the worst |delta|
+       at 0.1 GHz, set by the DC blocks.
+     - minor
+     - ``make stability`` prints K and mu from 0.1 to 40 GHz and |delta| from 1 GHz up
+       (doc/design.rst). K falls below 1 above about 30 GHz at the slow corners.
+     - make stability
+   * - R9
+     - Document figures that no run printed (reactance swing, zero crossing, loop Q stated
+       two ways), case 6 quoting gm2/gds2 at the wrong length, and wording that said a
+       person did the review's work.
+     - minor
+     - The sparam bench prints the input resonance and loop Q (input_resonance_ghz,
+       input_loop_q), and the documents quote runs.
+     - sparam bench
+   * - R10
+     - IIP3 was the mean of the two sidebands, and the enable test took its column names
+       from the code under test.
+     - minor
+     - IIP3 is the lower sideband's intercept, tested with unequal sidebands in both
+       orders. The enable test reads the names from the deck's wrdata lines.
+     - tests/test_linearity.py, tests/test_enable.py
+   * - R11
+     - README had no set-up section and no key to what ``make`` prints.
+     - minor
+     - Both added.
+     - README

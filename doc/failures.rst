@@ -64,3 +64,135 @@ Bias feed resistance
 The rhigh feed drawn 1 x 7.4 um gave 11.1 kohm in a DC run of lna_bias at tt, because
 the kit narrows rhigh by 0.04 um on each side and adds about 161 ohm of heads. It is
 1 x 6.66 um (10.0 kohm).
+
+Mirror ratio set by the drain voltage
+-------------------------------------
+
+The first cut's M3 was diode-connected, so it ran at Vds = Vgs3 (0.61 to 0.71 V), while
+M1 ran at vcas less Vgs2 (0.32 V at ss_cold, 0.61 V at ff_cold). With gm1/gds1 of 12 to
+21, the op bench gave an M1 to M3 ratio of 61 to 72 against the drawn 82 at the four
+corners, and M1 carried 5.6 to 7.0 mA. The coil models also lift M1's source by the
+DC drop across Ls and hold drain1 below source2 by the drop across Li, each about 10 mV,
+which alone is several percent of mirror error.
+
+The bias is now a replica: a cascode M4 with its gate on vcas holds M3's drain at
+V(drain1), and two short rppd resistors (Rli, Rls) copy the coils' DC drops at the mirror
+ratio. The first replica, with M4 at M2's current density, read 83.9 to 84.7 against 82,
+because M4 runs at a lower Vds than M2. M4 was widened (now 1.5 times M2's width for its
+current).
+
+Exact mirror overran headroom and power
+---------------------------------------
+
+Once the mirror was exact at 82:1, M1 carried 82 times the delivered current, 7.5 to
+8.3 mA. The op bench gave M1 only 0.071 V of Vds - Vdsat at ss_hot, and the function
+bench gave 9.75 mW at tt, 0.25 mW under the row. M1 is now 64 fingers of 3.6 um (the
+same width) with M3 one finger of 3.6 um, so the ratio is 64:1. M2 was widened from
+140 to 179.2 um to lower Vgs2, which sets M1's drain at vdd - Vgs2. The devices bench
+(schematic) now gives M1 0.166 to 0.173 V of Vds - Vdsat at 1.08 V.
+
+Reference pin left the reference no compliance
+----------------------------------------------
+
+The first cut passed the reference current through a transmission gate, which dropped
+0.15 to 0.2 V because its NMOS was nearly off at the slow corners. The ibias pin sat at
+0.80 to 0.87 V, and the bench's PMOS reference run from the macro's supply delivered only
+78.5 uA at ss_hot. The switch that opens the reference path is now an NMOS in M3's source,
+driven by en with a full gate drive, and the transmission gate only joins the pin to vb,
+where it carries no DC. The op bench gives a pin voltage of 0.60 to 0.71 V.
+
+Transient gain read low
+-----------------------
+
+The function bench read the gain at 4 GHz 0.44 dB below S21 at 4 GHz at tt (14.45 against
+14.89 dB on the first cut's schematic), because gear with a 10 ps internal step damps the
+tone. The gain is now taken with a fine internal step, and the bench prints its difference
+from the small-signal gain of the same circuit (gain_vs_s21_db).
+
+Function bench too slow on the extracted core
+---------------------------------------------
+
+The extracted core holds every finger as its own device, and the function bench's 1.2 us
+transient with the tone on ran over 15 minutes at one corner: gear held its step near
+8 ps even with a 20 ps limit (200 ns took 106 s at tt). The gain now comes from a 25 ns
+run at a 2.5 ps step with en held high from time zero, and the enable run carries no tone,
+at steps up to 200 ps. The bench takes about 50 s a corner (``signoff sim signoff/lna.toml
+function``, extracted).
+
+Start-up read short
+-------------------
+
+The function bench took the settled bias as the mean of a late window that had not quite
+reached its final value, so settle_ns read short, and its 800 ns pulse could not show a
+settling time above about 750 ns against the 1000 ns row. The settled value is now the
+enabled operating point, taken from the gain run, the pulse lasts 1.3 us, and the bias must
+stay within 1 % for its last 100 ns. A check for a bias that never moves tested for an
+exactly zero band and could not fire, and now asks for a step of at least 10 mV.
+
+Benches blind to the extracted core
+-----------------------------------
+
+signoff renumbers the devices of the extracted core, so the op bench's device probes
+(@n.xdut.xcore.xcs.xm1...) all failed and the mirror rows went unmeasured, and the noise
+post stopped on "devices that match no group". The op bench now reads only node voltages
+and the currents of the coil models and the reference, and the device figures moved to a
+bench that runs on the schematic (devices). The noise post places each extracted device
+by its nets in the run's netlist.
+
+Layout capacitance took the gain and match
+------------------------------------------
+
+The first drawing of the core, extracted, put 76 fF on g1 (10 fF estimated, most of it
+Cin's bottom plate), 72 fF between drain1 and source and 45 fF between drain2 and
+source2. The last two came from the MOS generator's full-length Metal1 and Metal2 strips
+on every source and drain. The drain2 to source2 capacitance bypasses the cascode: in a
+run of the extracted core without it, Rollett K at 12 GHz rose from 1.07 to 2.1 at
+ss_cold and S21 by 0.25 dB. M1 and M2 now have their drain and source vias at opposite
+ends of the fingers, drain straps on Metal4, and contacts over 75 % (M1) and 60 % (M2) of
+each finger, which leaves 29 and 15 fF. The coils, Cex, Cout and Rdamp were then retuned
+on the extracted core.
+
+Wiring resistance took 0.7 dB
+-----------------------------
+
+The first RC extraction (``make rc``) gave S21 0.7 dB under the C-only figure, 9.91 dB at
+ss_hot against the 10 dB row. Its wiring resistance from each pin to all the fingers was
+2.13 ohm on drain1, 1.13 on source2, 1.60 on drain2, 1.61 from Cin to M1's gates and
+0.51 on source. drain1 and source2 sit in the interstage, where the impedance is about
+1/gm2, so each ohm there costs gain. The drain1 strap now runs on Metal5 and TopMetal1
+with its pin at the middle of the row, g1 reaches the gates through Metal3 and Metal4
+sheets, and source2 and drain2 carry Metal5 over Metal4. The straps added about 8 fF to
+drain1 and 4 fF to source2, which cost 0.15 dB of C-only S21 before the coils were
+retuned.
+
+Two traps were met on the way. A Metal5 bar over drain2 reached Cout's Metal5 plate and
+shorted drain2 to rfout (LVS). A strap covered by vias from end to end extracted as if the
+upper metal were not there (drain2 stayed at 1.60 ohm); cut into blocks, the same strap
+gave 1.29 ohm.
+
+Supply lead resonance
+---------------------
+
+On the extracted core, the 3 nH supply lead of the benches and the 20 pF bypass resonate
+near 0.6 GHz, where the gain rises and K fell to 1.05 to 1.17 at the slow and fast
+crossings. Half of the bypass (Cdec3 and Cdec4) now returns through Rdec, about 10 ohm
+in series, which damps the resonance. K is at least 2.0 at every corner and crossing
+(sparam bench, extracted).
+
+Drawing the core
+----------------
+
+These failures were met while drawing and were each fixed before the core passed:
+
+* The Metal2 source bus of M1 ran under the dummies' vss strips, which shorted source to
+  vss (pex).
+* A via2 0.19 um tall on a 0.29 um gate bar drew no cut, which left g1 and vcas open
+  (LVS). Such vias are now 0.20 um tall.
+* Magic's box for an rppd or rhigh instance is 0.28 um larger than the drawn body on each
+  side, so the first resistor heads were missed. Head positions are now computed from the
+  cell origin.
+* With 3.6 um fingers, M1's guard ring lay over its gate bars (22 DRC rules and a
+  substrate short in LVS). Each ring's top now follows its row's gate.
+* Lone gate bars and small via pads broke the minimum metal area (M2.d, M3.d, M4.d).
+* A 20 um Cout left no room for the drain2 tap below M2's drain bar. The tap now rises on
+  Metal4 over Cout.

@@ -1,4 +1,4 @@
-"""Add the poly resistor layers that Magic's GDS leaves out."""
+# Resistor layers for Magic's GDS
 
 import sys
 

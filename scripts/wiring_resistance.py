@@ -1,4 +1,4 @@
-# Wiring resistance of M1's gate and source paths
+# Wiring resistance of the RF paths
 
 import sys
 from pathlib import Path

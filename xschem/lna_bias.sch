@@ -77,7 +77,7 @@ b=0
 m=1
 spiceprefix=X}
 T {5.7 x 0.5 um, about 35 ohm
-with Msw, 15 ohm under 64 times
+with Msw, 12 ohm under 64 times
 the series R of Ls, which centres
 the ratio error over the supply range} 160 -120 0 0 0.25 0.25 {}
 C {lab_pin.sym} 120 -30 2 0 {name=l19 sig_type=std_logic lab=s3b}
@@ -146,7 +146,8 @@ m=1
 spiceprefix=X}
 T {25.8 x 25.8 um, 1.0 pF
 shunts M3 and switch
-noise ahead of the feed} 560 -60 0 0 0.25 0.25 {}
+noise ahead of the feed
+top plate on vb, bottom plate on vss} 560 -60 0 0 0.25 0.25 {}
 C {lab_pin.sym} 520 50 2 0 {name=l37 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 520 110 2 0 {name=l38 sig_type=std_logic lab=g1}
 C {sg13g2_pr/rhigh.sym} 520 80 0 0 {name=Rfeed

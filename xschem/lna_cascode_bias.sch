@@ -10,7 +10,9 @@ carries no DC, isolates
 vcas from the supply} -40 -145 0 1 0.25 0.25 {}
 T {52 x 52 um, 4.1 pF
 holds the M2 gate at RF
-ground up to 12 GHz} 130 40 0 0 0.25 0.25 {}
+ground up to 12 GHz
+top plate on vcas over M2's gate,
+bottom plate on vss} 130 40 0 0 0.25 0.25 {}
 N 0 -180 0 -150 {lab=vdd}
 N 0 -90 0 0 {lab=vcas}
 N 0 0 0 30 {lab=vcas}

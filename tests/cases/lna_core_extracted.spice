@@ -1,5 +1,5 @@
-* The cells of bench noise
-* lna_core, extracted by Magic
+* Extracted-style core for the noise grouping tests
+* A few devices of each group, renumbered as extraction does, with one continued line
 .subckt lna_core gate source drain1 source2 drain2 rfout en ibias vdd vss
 X0 source2 vcas drain2 vss sg13_lv_nmos ad=0.608p pd=3.58u as=0.608p ps=3.58u w=3.2u l=0.2u pre_layout=0
 X1 drain2 vcas source2 vss sg13_lv_nmos ad=0.608p pd=3.58u as=0.608p ps=3.58u w=3.2u l=0.2u pre_layout=0

@@ -8,13 +8,13 @@ comes from the chip's 100 uA reference through a replica mirror, and the en pin 
 down. No bias trim is applied.
 
 ```
-                     vdd ------+------------+-----------+
-                               |            |           |
-                              Lout        Rdamp       Cdec
-                               |            |           |
-                               +-----+------+          vss
-                                     |
-                                   drain2 ----| Cout |---- rfout
+                     vdd ------+------------+-----------+-------------+
+                               |            |           |             |
+                              Lout        Rdamp       Cdec1,2       Rdec
+                               |            |           |             |
+                               +-----+------+          vss         Cdec3,4
+                                     |                                |
+                                   drain2 ----| Cout |---- rfout     vss
                                      |
                       vcas ------||  M2      (vcas: Rcas from vdd, Ccas to vss)
                                      |
@@ -25,12 +25,14 @@ down. No bias trim is applied.
                                    drain1
                                      |
  rfin --- Lg --- gate ---| Cin |--- g1 -----||  M1
-                                  |   |          |
-                              Rfeed   +-- Cex -- source
-                                  |              |
- ibias --- switch (en) --- M3 (vb)               Ls
-                                                 |
-                                                vss
+                                    |            |
+                                  Rfeed    Cex from g1 to source
+                                    |            |
+                                    vb           source --- Ls --- vss
+
+ ibias --- M4 (gate on vcas) --- Rli --- M3 (gate on vb) --- Rls --- Msw (en) --- vss
+   |                                       |
+   +---- transmission gate (en), no DC ----+ vb
 ```
 
 The core (transistors, resistors and capacitors) is placed between the four coils, which
@@ -41,32 +43,40 @@ are lumped models with a Q of 10 at 4 GHz. Leaf cells are xschem schematics in
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, from one whole run of
-`signoff run signoff/lna.toml` (`make check`). The core is not drawn yet, so no figure
-comes from an extracted layout, and the SystemVerilog model does not exist yet.
+Figures are from the extracted core (capacitance only) with the coil models attached,
+from one whole run of `signoff run signoff/lna.toml` (`make check`), except where the
+source column says otherwise. The SystemVerilog model does not exist yet.
 
 | Row | Limit | Typical (tt) | Worst, corner | Source |
 | --- | --- | --- | --- | --- |
-| S21, 3.2 to 4.7 GHz | at least 10 dB | 12.0 dB | 10.8 dB, ss_hot | schematic |
-| NF, 3.168 to 4.752 GHz, from .noise | at most 4.5 dB | 1.69 dB | 2.13 dB, ss_hot | schematic |
-| S11, 3.168 to 4.752 GHz | at most -8 dB | -9.3 dB | -9.1 dB, ff_cold | schematic |
-| Rollett K, 0.1 to 12 GHz | above 1 | 2.10 | 2.05, ff_cold | schematic |
-| \|delta\|, 0.1 to 12 GHz | below 1 | 0.992 | 0.994, ss_cold | schematic |
-| S12, 1 to 8 GHz | at most -30 dB | -32.8 dB | -32.4 dB, ff_cold | schematic |
-| S21 over mismatch (20 seeds) | at least 10 dB | 11.8 to 12.2 dB | 11.8 dB, tt | schematic |
-| IIP3 at 4 GHz, tones 10 MHz apart | at least -10 dBm | -2.9 dBm | (typical only) | schematic |
-| Power, enabled | at most 10 mW | 7.8 mW | (typical only) | schematic |
-| Transient gain at 4 GHz after enable | at least 10 dB | 14.4 dB | 13.2 dB, ss_hot | schematic |
-| Enable to settled bias | at most 1000 ns | 285 ns | 430 ns, ss_cold | schematic |
-| Current, disabled | at most 1 uA | 0.035 uA | 0.053 uA, ss_hot | schematic |
+| S21, 3.2 to 4.7 GHz | at least 10 dB | 11.38 dB | 10.53 dB, ss_hot | extracted |
+| NF, 3.168 to 4.752 GHz, from .noise | at most 4.5 dB | 1.63 dB | 2.01 dB, ss_hot | extracted |
+| S11, 3.168 to 4.752 GHz | at most -8 dB | -8.96 dB | -8.66 dB, ss_cold | extracted |
+| Rollett K, 0.1 to 12 GHz | above 1 | 2.10 | 2.06, ss_cold | extracted |
+| \|delta\|, 0.1 to 12 GHz | below 1 | 0.992 | 0.994, ss_cold | extracted |
+| S12, 1 to 8 GHz | at most -30 dB | -32.5 dB | -32.4 dB, ff_cold | extracted |
+| S21 over mismatch (20 seeds, tt) | at least 10 dB | 10.99 to 11.64 dB | 10.99 dB, tt | extracted |
+| IIP3 at 4 GHz, tones 10 MHz apart | at least -10 dBm | 0.15 dBm | (typical only) | extracted |
+| Power, enabled | at most 10 mW | 7.60 mW | (typical only) | extracted |
+| Transient gain at 4 GHz after enable | at least 10 dB | 13.83 dB | 12.98 dB, ss_hot | extracted |
+| Enable to settled bias | at most 1000 ns | 290 ns | 441 ns, ss_cold | extracted |
+| Current, disabled | at most 1 uA | 0.042 uA | 0.057 uA, ss_hot | extracted |
+| M1 to M3 ratio against the drawn 64 (own row) | at most 5 % | 0.07 % | 3.37 %, ff_cold | extracted |
+| ibias pin voltage (own row) | at most 0.8 V | 0.626 V | 0.713 V, ss_cold | extracted |
+| \|gm1 Zd1\| in the band (own row) | at most 2 | 1.72 | 1.90, ff_cold | extracted |
 | Model S21 at 4 GHz against the transistors | at most 0.5 dB | not built | | |
-| NF at 4 GHz (stretch) | at most 3.5 dB | 1.45 dB | (typical only) | schematic |
-| Power, enabled (stretch) | at most 7 mW | 7.8 mW, missed | (typical only) | schematic |
-| Core area (printed) | | not drawn | | |
+| NF at 4 GHz (stretch) | at most 3.5 dB | 1.43 dB | (typical only) | extracted |
+| Power, enabled (stretch) | at most 7 mW | 7.60 mW, missed | (typical only) | extracted |
+| Core area (printed) | | 26,323 um2 (178.7 x 147.3 um) | | layout |
+
+The drawn core has zero errors in the kit's DRC deck and matches its schematic in LVS
+(`signoff run signoff/lna_core.toml`). The specification asks for IIP3 on the schematic;
+the twotone bench runs on the extracted core, which holds the schematic and its wiring.
 
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and
 ff_cold (1.32 V, -40 C), with worst-case passives at the slow corners and best-case ones at
-the fast corner. The typical column is also what `make` prints.
+the fast corner. The design, its margins, the crossings between the corners, the spread
+over mismatch and an RC extraction are in `doc/design.rst`.
 
 ## Ports
 
@@ -79,27 +89,46 @@ the fast corner. The typical column is also what `make` prints.
 | vdd | supply | 1.2 V (1.08 to 1.32 V) |
 | vss | supply | ground |
 
-With en low, the series switch opens and the reference delivers no current, so the ibias
-pin rises to the reference's own supply. The macro has no clocked logic. The en pin acts
-through an inverter and switches in lna_bias, so no logic bench or timing flow applies.
+The macro asks of the chip's reference that it hold 100 uA with the ibias pin at up to
+0.8 V. With en low, the switch in the mirror's source opens and the reference delivers no
+current, so the ibias pin rises to the reference's own supply. The macro has no clocked
+logic. The en pin acts through an inverter and switches in lna_bias, so no logic bench or
+timing flow applies.
+
+## Layout
+
+The core of transistors, bias, resistors and capacitors is drawn by `layout/lna_core.tcl`
+in Magic, and `make layout` builds `build/layout/lna_core.gds` (no GDS is committed).
+The coils stay outside the core. `signoff/lna_core.toml` holds the core to zero errors in
+the kit's DRC deck, an LVS match and the S21 row on the core alone, and
+`signoff/lna.toml` simulates every row on the extracted core. `make layout-png` redraws
+the picture in `doc/lna_core_layout.png`.
 
 ## Benches
 
 Every bench is a plain ngspice deck in `benches/`. The supply is fed through 0.5 ohm and
-3 nH of lead, the reference is the output of a 1:1 PMOS mirror on its own 1.2 V, and en
-comes through 1 kohm. The load is 50 ohm in parallel with 150 fF.
+3 nH of lead, the reference is the output of a 1:1 PMOS mirror on a source at the supply
+voltage, and en comes through 1 kohm. The load is 50 ohm in parallel with 150 fF.
 
 | Bench | Analysis | Figures |
 | --- | --- | --- |
-| op | operating point and a short AC run | gm, gm/gds, Cgs, Cgd, Vgs, Vds of M1 and M2, gm1 Zd1 and the Miller capacitance |
-| sparam | .sp, 0.1 to 12 GHz in 4 MHz steps | S21, S11, S12, K, \|delta\|, Re{Zin} |
+| op | operating point and a short AC run | supply and reference currents, ibias pin voltage, M1 to M3 ratio, Vds of M1 and M2, gm1 Zd1 |
+| sparam | .sp, 0.1 to 12 GHz in 4 MHz steps | S21, S11, S12, K, \|delta\|, Re{Zin}, input resonance and loop Q, supply current |
 | noise | .noise across the band, source at 290 K, noiseless load | NF, share of each contributor group |
-| twotone | transient, two tones at 3.995 and 4.005 GHz | IIP3, IM3 slope |
-| function | transient, en pulse with a -30 dBm tone at 4 GHz | gain, settling, power, disabled current |
+| twotone | transient, two tones at 3.995 and 4.005 GHz | IIP3 (lower sideband), IM3 slope |
+| function | transient, en pulse with a -30 dBm tone at 4 GHz | gain, its difference from S21, settling, power, disabled current |
+| devices (schematic) | operating point | gm, gm/gds, Cgs, Cgd, Vgs, Vth and Vds - Vdsat of each MOS, Miller capacitance |
+| stability | .sp, 0.1 to 40 GHz | least K and mu, greatest \|delta\| from 1 GHz |
 
-Two slips are planted in copies of the project by `signoff run` and must each fail a row:
-Ls typed ten times too large (`tests/faults/ls_tenfold.patch`, the s11 row) and the supply
-bypass left out (`tests/faults/no_supply_bypass.patch`, the s21 row).
+The devices bench reads devices by their schematic names, which extraction renumbers, so
+it runs on the schematic only, from `mk/crossings.toml`, with the stability bench and the
+crossing corners. Those runs stay outside CI.
+
+Three slips are planted in copies of the project by `signoff run` and must each fail a
+check: Ls typed ten times too large (`tests/faults/ls_tenfold.patch`, the s11 row), the
+supply bypass left out of schematic and layout (`tests/faults/no_supply_bypass.patch`, the
+s21 row), and the cuts to Ccas's top plate left out of the layout
+(`tests/faults/layout_open_ccas.patch`, LVS of lna_core).
 
 The RF figures are computed by the `rfmeasure` package (scikit-rf for K and |delta|), which
 the benches' post scripts call. Its tests are in `tests/`.
@@ -108,16 +137,35 @@ the benches' post scripts call. Its tests are in `tests/`.
 
 | Command | What it does |
 | --- | --- |
-| `make` | netlists the leaf cells and runs every bench at the typical corner, ending with a table of the figures |
-| `make check` | the test command: the pytest tests, `signoff run signoff/lna.toml`, then the pending list |
-| `make op` | prints the operating point at the typical corner |
+| `make` | netlists the leaf cells, builds the layout and runs every bench at tt, ending with a table of the figures |
+| `make check` | the test command: the pytest tests, `signoff run` on `signoff/lna.toml` and `signoff/lna_core.toml`, then the pending list |
+| `make op` | the op bench on the extracted core and the devices bench on the schematic, at tt |
+| `make layout` | the core's GDS in `build/layout/` |
+| `make crossings` | op, sparam and noise at four crossings of the corners, with a table |
+| `make mismatch` | the sparam bench over 20 mismatch seeds at tt, with the spread of S21, S11 and supply current |
+| `make rc` | S21, S11 and NF on an RC extraction beside the C-only one, and the wiring resistance of M1's and M2's paths |
+| `make stability` | K, mu and \|delta\| from 0.1 to 40 GHz at the four corners |
 
-## Tools
+The table that `make` prints names each figure as bench.figure, in these units: `_db` in
+dB, `_dbm` in dBm, `_ghz` in GHz, `_ma` and `_ua` in mA and uA, `_mw` in mW, `_ns` in ns,
+`_ohm` in ohm, `_ff` in fF, `_ms` in mS, `_pct` in percent, and `_v`, `_vds` and
+`_margin` in volts. k_min, delta_max, mu_min, mirror_ratio, gm1_zd1 and im3_slope have no
+unit. The `share_*_pct` figures are each contributor group's part of the output noise at
+4 GHz (and `_top_` at 4.752 GHz).
 
-The project needs ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
-scikit-rf, NumPy, SciPy and pytest, and `signoff`, the sign-off command installed on the
-machine. `signoff` runs the benches at the typical, slow and fast corners and over
-mismatch, and holds each figure to the locked rows in `signoff/lna.limits.toml`. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
-failed stands in `signoff/pending`, which lists every row not met and every part of the
-specification not built yet. `.ci/run` installs the Python packages and runs `make check`.
+## Set-up
+
+You need ngspice 45, xschem, Magic, netgen and KLayout with its Python module (the
+`klayout` package), the IHP SG13G2 PDK, Python 3 with scikit-rf, NumPy, SciPy and pytest,
+and `signoff`, the sign-off command installed on the machine. Set `PDK_ROOT` to the folder
+that holds `ihp-sg13g2`; the make files stop with a message when it does not. xschem needs
+a `.xschem` folder in `HOME`, which the make files create. `.ci/run` installs the Python
+packages and runs `make check`.
+
+## Sign-off
+
+`signoff` runs the benches at the typical, slow and fast corners and over mismatch, and
+holds each figure to the locked rows in `signoff/lna.limits.toml` and
+`signoff/lna_core.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`, which
+lists every row not met and every part of the specification not built yet.

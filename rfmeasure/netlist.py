@@ -1,7 +1,7 @@
 # SPICE subcircuit reading and device rules
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from fnmatch import fnmatchcase
 from pathlib import Path
 
@@ -20,11 +20,14 @@ ELEMENT_KINDS = {"r": ("resistor", 2), "c": ("capacitor", 2), "l": ("inductor", 
 
 @dataclass(frozen=True)
 class Instance:
-    """One line of a subcircuit: name, nets, model (or subcircuit) and kind."""
+    """One line of a subcircuit: name, nets, model (or subcircuit) and kind,
+    with the parameters of a subcircuit call or the value of a plain element."""
     name: str
     nets: tuple
     model: str
     kind: str
+    parameters: dict = field(default_factory=dict, compare=False, hash=False)
+    value: str = field(default=None, compare=False)
 
     @property
     def gate(self):
@@ -79,12 +82,13 @@ def _instance(path, number, tokens, defined):
             raise MeasurementError(f"{path}:{number}: {name} is a MOS with {len(nets)} nets instead of 4")
         if kind in ("resistor", "capacitor") and len(nets) not in (2, 3):
             raise MeasurementError(f"{path}:{number}: {name} is a {kind} with {len(nets)} nets")
-        return Instance(name, tuple(nets), model, kind)
+        parameters = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
+        return Instance(name, tuple(nets), model, kind, parameters)
     if letter in ELEMENT_KINDS:
         kind, count = ELEMENT_KINDS[letter]
         if len(tokens) < count + 2:
             raise MeasurementError(f"{path}:{number}: {name} needs {count} nets and a value")
-        return Instance(name, tuple(tokens[1:count + 1]), kind, kind)
+        return Instance(name, tuple(tokens[1:count + 1]), kind, kind, value=tokens[count + 1])
     raise MeasurementError(f"{path}:{number}: cannot read the line {' '.join(tokens)}")
 
 

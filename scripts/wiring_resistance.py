@@ -5,59 +5,57 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from rfmeasure import MeasurementError, netlist  # noqa: E402
+
 # A piece of an RC-extracted net carries a suffix after two underscores
 # (gate__label0xt0, net_13_285__a_2657_5070t27)
 CIN_SIDE = "57.6u"
-M1_SIZE = ("w=3.6u", "l=0.13u")
-M2_SIZE = ("w=3.2u", "l=0.2u")
+M1_SIZE = {"w": "3.6u", "l": "0.13u"}
+M2_SIZE = {"w": "3.2u", "l": "0.2u"}
 
 
 def base(node):
     return node.split("__")[0]
 
 
+def sized(instance, size):
+    return instance.model == "sg13_lv_nmos" and all(instance.parameters.get(key) == value
+                                                      for key, value in size.items())
+
+
 def read_core(path, cell="lna_core"):
     """Resistors, M1 and M2 fingers of an RC-extracted core, and Cin's g1 node."""
-    path = Path(path)
-    if not path.is_file():
-        raise SystemExit(f"error: {path} not found")
-    lines = path.read_text().splitlines()
-    start = next((number for number, line in enumerate(lines) if line.lower().startswith(f".subckt {cell} ")), None)
-    if start is None:
-        raise SystemExit(f"error: {path} has no subcircuit {cell}")
-    resistors, fingers, cascode, cin = [], [], [], None
-    for line in lines[start + 1:]:
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0].lower() == ".ends":
-            break
-        name = fields[0].lower()
-        if name.startswith("r"):
+    try:
+        _, instances = netlist.read_subcircuit(path, cell)
+    except MeasurementError as error:
+        raise SystemExit(f"error: {error}") from None
+
+    # Take the wiring resistors, which are plain elements
+    resistors = []
+    for instance in instances.values():
+        if instance.model == "resistor":
             try:
-                resistors.append((fields[1], fields[2], float(fields[3])))
-            except (IndexError, ValueError):
-                raise SystemExit(f"error: {path}: unreadable resistor: {line}") from None
-        elif "cap_cmim" in fields and f"l={CIN_SIDE}" in fields:
-            cin = fields[2]
-        elif "sg13_lv_nmos" in fields and all(size in fields for size in M1_SIZE):
-            fingers.append(fields[1:5])
-        elif "sg13_lv_nmos" in fields and all(size in fields for size in M2_SIZE):
-            cascode.append(fields[1:5])
-    else:
-        raise SystemExit(f"error: {path}: {cell} has no .ends")
-    if cin is None:
-        raise SystemExit(f"error: {path}: no Cin ({CIN_SIDE} cap_cmim) in {cell}")
+                resistors.append((*instance.nets, float(instance.value)))
+            except ValueError:
+                raise SystemExit(f"error: {path}: {instance.name} has the value {instance.value}") from None
     if not resistors:
         raise SystemExit(f"error: {path}: no wiring resistors, so this is not an RC extraction")
+    plates = [instance for instance in instances.values()
+              if instance.model == "cap_cmim" and instance.parameters.get("l") == CIN_SIDE]
+    if not plates:
+        raise SystemExit(f"error: {path}: no Cin ({CIN_SIDE} cap_cmim) in {cell}")
+    cin = plates[0].nets[1]
 
     # Keep the fingers whose gate is on Cin's g1 plate, which leaves out M3 and the dummies
     g1 = base(cin)
-    fingers = [finger for finger in fingers if base(finger[1]) == g1]
+    fingers = [instance.nets for instance in instances.values() if sized(instance, M1_SIZE) and base(instance.gate) == g1]
+    cascode = [instance.nets for instance in instances.values() if sized(instance, M2_SIZE)]
     if not fingers:
         raise SystemExit(f"error: {path}: no M1 finger has its gate on {g1}")
     if not cascode:
-        raise SystemExit(f"error: {path}: no M2 finger ({' '.join(M2_SIZE)})")
+        raise SystemExit(f"error: {path}: no M2 finger (w {M2_SIZE['w']}, l {M2_SIZE['l']})")
     return resistors, fingers, cascode, cin
 
 

@@ -50,9 +50,11 @@ def test_unequal_branches(tmp_path):
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("Rw")), "not an RC extraction"),
     (lambda text: text.replace("Rw3 net_7_1__a_1_2t1 net_7_1__a_1_2t4 2.0", ""), "no resistive path"),
     (lambda text: text.replace("Rw5 source__label5xt0 source__label5xt1 1.0", "Rw5 source__label5xt0 1.0"),
-     "unreadable resistor"),
+     "needs 2 nets and a value"),
     (lambda text: text.replace(".ends lna_core", ""), "has no .ends"),
     (lambda text: text.replace("w=3.2u l=0.2u", "w=3u l=0.2u"), "no M2 finger"),
+    (lambda text: text.replace("Rw8 drain1 drain1__label4xt1 3.0", "Rw8 drain1 drain1__label4xt1 three"),
+     "has the value three"),
     (lambda text: text.replace("X7 source2__label6xt2", "X7 net_3t1"), "1 ends on source2 found for 2 fingers"),
     (lambda text: text.replace(".subckt lna_core", ".subckt other"), "no subcircuit lna_core"),
 ])

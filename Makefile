@@ -8,6 +8,11 @@ BENCHES := op sparam noise twotone function
 include mk/xschem.mk
 include mk/layout.mk
 include mk/extra.mk
+include mk/model.mk
+include mk/records.mk
+include mk/doc.mk
+
+.DEFAULT_GOAL := all
 
 .PHONY: all typical op test check pending clean
 

@@ -26,7 +26,7 @@ the run that covers it. Figures are from the extracted core, from the runs that
      - The Miller term enters the Re{Zin}, resonance and Q equations (doc/design.rst).
        Li is 0.45 nH and resonates with the M2 side of the interstage above 12 GHz.
        Re{Zin} is 36 to 41 ohm at the band edges and centre over the corners, and its
-       least value from 0.1 to 12 GHz is 24 ohm (ff_cold), never negative. |gm1 Zd1| is
+       least value from 0.1 to 12 GHz is 24 ohm (ff_cold), never negative. \|gm1 Zd1\| is
        1.47 to 1.90 in the band over the corners, within the bound of 2 (row miller).
      - s11 and k rows at every corner; the sparam bench prints rezin_3g168_ohm,
        rezin_4g_ohm, rezin_4g752_ohm and rezin_min_ohm; the op bench prints gm1 Zd1
@@ -73,7 +73,9 @@ the run that covers it. Figures are from the extracted core, from the runs that
        the fault entry itself fails.
      - moderate
      - Faults are unmistakable slips. Ls typed ten times too large fails the s11 row.
-       Li typed ten times too large waits for the model (pending).
+       Li typed ten times too large drops the transistors' S21 at 4 GHz by about 4 dB,
+       and the model, whose parameters come from the same corner, fails the model_s21 row
+       (at least 10 dB) at ss_hot and ss_cold.
      - the [[fault]] entries in signoff/lna.toml
    * - 8
      - Only S21 is locked on the core, so NF, S11, K, delta and S12 could pass on the
@@ -154,10 +156,10 @@ the run that covers it. Figures are from the extracted core, from the runs that
        the fallback HOME is under build/.
      - .ci/run with an empty HOME
    * - R8
-     - K's least value sits at the 12 GHz edge of the sweep, and the worst |delta|
+     - K's least value sits at the 12 GHz edge of the sweep, and the worst \|delta\|
        at 0.1 GHz, set by the DC blocks.
      - minor
-     - ``make stability`` prints K and mu from 0.1 to 40 GHz and |delta| from 1 GHz up
+     - ``make stability`` prints K and mu from 0.1 to 40 GHz and \|delta\| from 1 GHz up
        (doc/design.rst). K falls below 1 above about 30 GHz at the slow corners.
      - make stability
    * - R9
@@ -173,7 +175,9 @@ the run that covers it. Figures are from the extracted core, from the runs that
        from the code under test.
      - minor
      - IIP3 is the lower sideband's intercept, tested with unequal sidebands in both
-       orders. The enable test reads the names from the deck's wrdata lines.
+       orders. The model's IIP3 is the lesser of the two sidebands' intercepts from its
+       own two-tone, since its cubic is symmetric. The enable test reads the names from
+       the deck's wrdata lines.
      - tests/test_linearity.py, tests/test_enable.py
    * - R11
      - README had no set-up section and no key to what ``make`` prints.

@@ -196,3 +196,51 @@ These failures were met while drawing and were each fixed before the core passed
 * Lone gate bars and small via pads broke the minimum metal area (M2.d, M3.d, M4.d).
 * A 20 um Cout left no room for the drain2 tap below M2's drain bar. The tap now rises on
   Metal4 over Cout.
+
+Coil values in the model bench's decks
+--------------------------------------
+
+The model bench writes its own decks, which include signoff's header, the extracted core
+and ``netlist/lna.spice`` in that order. ``signoff sim ... --at lna_li=4.5n`` puts the
+value in the header, but ``netlist/lna.spice`` defines the coil parameters again and
+ngspice kept the later value, so the transistors' S21 at 4 GHz read 13.86 dB with Li at
+either value (model bench at tt, extracted). Each deck now repeats the header's ``.param``
+lines after the includes, and the same run reads 9.96 dB at tt with Li at 4.5 nH.
+
+Fractional delay of the model
+-----------------------------
+
+A four-tap (cubic) Lagrange interpolator missed the group delay by up to 1.02 ps for
+delays under one sample (about 80 ps at 4.224 GS/s), where the taps cannot be centred on
+the delay (checked with NumPy on the interpolator's response over +-264 MHz). The model
+uses six taps, with a worst error of 0.23 ps and 0.0005 dB over the same span.
+
+Model testbench figures
+-----------------------
+
+These were met in Icarus on the test parameters (``tests/cases/lna_corner_typical.svh``)
+and fixed before the bench ran on the extracted core:
+
+* Settling read 0.04 ns early, because the final amplitude was taken only 11.5 time
+  constants after en rose, which moved the 1 % threshold. The window now runs to
+  ln(1e7) time constants after the dead time.
+* The noise figure scattered by up to 0.066 dB over 8192 samples. The record is now
+  16384 samples, and NF is read within +-264 MHz, because the interpolator damps the
+  white input noise outside the sub-band.
+* A full run took 15.6 s, because automatic tasks and a modulo-indexed tap loop are slow
+  in vvp. Static tasks, a doubled history buffer and unrolled taps bring it to 8 to 10 s.
+* The recombined UWB pulse was first compared with the whole input pulse, whose skirts
+  outside 3168 to 4752 MHz the sub-band slices drop. It is compared with the recombined
+  input slices.
+
+Model gain within a sub-band
+----------------------------
+
+The model holds S21 flat within each 528 MHz sub-band, at the value of the sub-band's
+centre, while the transistors' S21 falls by about 1.2 dB across sub-band 2. Its S21 at
+4 GHz (3.96 GHz plus 40 MHz) therefore reads 0.13 dB above the transistors' at every
+corner, within the 0.5 dB of the model row. With Li typed ten times too large, the slope
+is steeper and the model reads about 0.33 dB high, so that fault fails the model_s21 row
+at ss_hot (9.73 dB) and ss_cold (9.88 dB) but not at tt (10.29 dB) or ff_cold
+(10.68 dB), where the transistors read 9.96 and 10.34 dB (model_gain bench with
+``--at lna_li=4.5n``, extracted).

@@ -1,0 +1,408 @@
+masthead-lna datasheet
+======================
+
+masthead-lna is a low-noise amplifier macro for the mandatory UWB band (3168 to
+4752 MHz, band group 1) on IHP SG13G2. It runs from 1.2 V and takes its bias from
+the chip's 100 uA reference. It amplifies the antenna signal for the mixer of an
+impulse-radio receiver with a noise figure of at most 1.63 dB and a gain of 11.2
+to 16.2 dB from 3168 to 4752 MHz at the typical corner. The circuit is a single
+cascode with inductive source degeneration and an interstage matching inductor. The four coils (Lg, Ls, Li and
+Lout) are placed outside the drawn core. No bias trim is applied: the bias is set by
+the replica mirror alone, at every corner and mismatch sample reported here.
+
+The macro contains no clocked logic. The en pin acts through an inverter and analog
+switches in the bias block, so no logic bench, timing flow or logic fault applies.
+
+Block diagram
+-------------
+
+::
+
+                       vdd ----+------------+-----------+------------+
+                               |            |           |            |
+                              Lout        Rdamp       Cdec1,2      Rdec
+                               |            |           |            |
+                               +-----+------+          vss        Cdec3,4
+                                     |                               |
+                                   drain2 ----| Cout |---- rfout    vss
+                                     |
+                      vcas ------||  M2      (vcas: Rcas from vdd, Ccas to vss)
+                                     |
+                                   source2
+                                     |
+                                     Li
+                                     |
+                                   drain1
+                                     |
+   rfin --- Lg --- gate ---| Cin |--- g1 ----||  M1
+                                     |           |
+                                   Rfeed   Cex from g1 to source
+                                     |           |
+                                     vb         source --- Ls --- vss
+
+   ibias --- M4 (gate on vcas) --- Rli --- M3 (gate on vb) --- Rls --- Msw (en) --- vss
+     |                                       |
+     +---- transmission gate (en), no DC ----+ vb
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - rfin
+     - input
+     - 50 ohm antenna port through Lg, no DC path to it
+   * - rfout
+     - output
+     - to the mixer through Cout, DC blocked
+   * - en
+     - input
+     - 1.2 V CMOS, high enables
+   * - ibias
+     - input
+     - 100 uA sourced into the macro by the chip's reference
+   * - vdd
+     - supply
+     - 1.2 V nominal
+   * - vss
+     - supply
+     - ground
+
+The ibias pin sits at about the gate-source voltage of the mirror device M3, from
+0.601 V (ff_cold) to 0.713 V (ss_cold) over the corners (op bench, extracted). Your reference must hold
+100 uA with the pin at up to 0.8 V, and the ibias_compliance row holds the macro to
+that. With en low, the switch in the mirror's source opens, the reference delivers no
+current, and the pin rises to the reference's own supply, so the reference must
+tolerate an open load.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply vdd
+     - 1.08 to 1.32 V (1.2 V nominal)
+   * - Temperature
+     - -40 to 85 C
+   * - Reference into ibias
+     - 100 uA, compliance to 0.8 V
+   * - Source
+     - 50 ohm
+   * - Load
+     - 50 ohm in parallel with 150 fF (the mixer)
+   * - Coils, outside the core
+     - Lg 3.47 nH, Ls 0.46 nH, Li 0.45 nH and Lout 5.18 nH, each with a Q of 10 at 4 GHz
+
+The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and
+ff_cold (1.32 V, -40 C), with worst-case resistors and capacitors at the slow corners
+and best-case ones at the fast corner. Every bench feeds the supply through 0.5 ohm and
+3 nH of lead, and the reference from a 1:1 PMOS mirror on its own source at the supply
+voltage.
+
+Figures
+-------
+
+Every figure in the table is judged by ``signoff`` against the specification's limit
+(locked rows) or the macro's own limit (own rows). The table is written by ``make
+datasheet-table`` from the values of the last ``make check``. Figures marked extracted come from the
+drawn core, extracted with its capacitances, with the coil models attached. Figures
+marked model come from the SystemVerilog model, whose parameters the model bench takes at
+the same corner from its own ngspice runs of the extracted core. Stretch rows are printed
+and gate nothing. Typical is the tt corner, and least and greatest are taken over every
+corner (and every mismatch seed, where a row has them) of the run named in the last
+column.
+
+.. include:: datasheet_figures.rst
+
+The stretch rows read as printed: NF at 4 GHz is 1.43 dB at tt (at most 3.5 dB, met),
+supply power is 7.60 mW at tt (at most 7 mW, missed), and the core area is printed. The
+power stretch row is missed because M1 runs at 6.3 mA to hold S21 and S11 at the slow
+corners. The row stands in ``signoff/pending``.
+
+The model rows compare the model with the transistors at each corner. The model holds
+S21 flat within each sub-band at the value of the sub-band's centre, while the
+transistors' S21 falls by about 1.2 dB across a sub-band, so its S21 at 4 GHz reads 0.13
+dB above the transistors' at every corner.
+
+Gain and match
+--------------
+
+.. image:: sparams.png
+   :alt: S21, S11 and S22 against frequency at the four corners
+
+The plot shows the sparam bench at the four corners (extracted, ``make plots``, from
+``signoff sim signoff/lna.toml sparam --samples 0``). S21 peaks near 3 GHz and falls
+across the band. At 4 GHz it is 13.86 dB at tt, 13.01 dB at ss_hot, 14.10 dB at ss_cold
+and 14.56 dB at ff_cold. Its least value from 3.2 to 4.7 GHz, 10.53 dB at ss_hot, lies
+at the top of the band. S11 is at most -8.66 dB in the band, with its minimum near
+3.95 GHz, where the input loop resonates.
+
+The output is not a 50 ohm match. Cout and Lout are set for gain into the mixer's 50 ohm
+and 150 fF, and S22 rises from -7 to -11 dB at 3168 MHz to -2.4 to -3.0 dB at 4752 MHz
+over the corners. If your mixer's input differs from
+that load, simulate the gain with the Touchstone files or the transistors.
+
+Noise
+-----
+
+.. image:: noise_figure.png
+   :alt: Noise figure against frequency at the four corners
+
+The noise bench runs .noise with the 50 ohm source at 290 K and a noiseless load
+(extracted, ``make plots``). NF rises toward the top of the band. It is 1.43 dB at 4 GHz
+and 1.63 dB at 4.752 GHz at tt, and its worst value is 2.01 dB at 4.752 GHz at ss_hot.
+
+The table gives each contributor's share of the output noise, from the noise bench of the
+sign-off run (``signoff run signoff/lna.toml``, extracted). The source's share is the
+part that the amplifier adds nothing to, and Lg's is the loss of the input coil with its
+Q of 10. Other holds the cascode gate's feed, the dummies and capacitors, and the
+bench's reference mirror, enable resistor and supply lead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - tt, 4 GHz (%)
+     - ss_hot, 4.752 GHz (%)
+   * - Source (50 ohm)
+     - 72.0
+     - 62.9
+   * - Lg
+     - 13.0
+     - 13.5
+   * - M1
+     - 7.2
+     - 10.8
+   * - M2
+     - 4.1
+     - 8.2
+   * - Bias block
+     - 1.5
+     - 1.9
+   * - Ls
+     - 0.9
+     - 0.6
+   * - Lout
+     - 0.5
+     - 0.7
+   * - Rdamp
+     - 0.5
+     - 0.8
+   * - Li
+     - 0.2
+     - 0.5
+   * - Other
+     - 0.1
+     - 0.1
+
+Linearity
+---------
+
+.. image:: two_tone.png
+   :alt: Fundamental and third-order products against input power, with the intercept
+
+IIP3 is 0.15 dBm at tt, from the twotone bench (extracted, tones at 3.995 and
+4.005 GHz, -35 and -30 dBm per tone, intercept of the lower sideband through the
+-35 dBm points). The IM3 slope between the two levels is 3.04.
+
+The 1 dB compression point comes from the model, whose cubic follows the IIP3 that the
+model bench measures at each corner (``make p1db``, recorded in ``doc/records/p1db.txt``).
+The model bench's own two-tone has its tones 80 MHz apart (3.92 and 4.00 GHz) and takes
+the lesser of the two sidebands' intercepts, -0.50 dBm at tt and -0.97 dBm at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input P1dB (dBm)
+     - Output P1dB (dBm)
+     - IIP3 of the model (dBm)
+   * - tt
+     - -10.14
+     - 2.85
+     - -0.50
+   * - ss_hot
+     - -10.50
+     - 1.64
+     - -0.84
+   * - ss_cold
+     - -10.26
+     - 2.97
+     - -0.60
+   * - ff_cold
+     - -10.63
+     - 3.07
+     - -0.97
+
+Stability
+---------
+
+.. image:: stability.png
+   :alt: Rollett K and mu from 0.1 to 40 GHz at the four corners
+
+From 0.1 to 12 GHz, Rollett's K is at least 2.06 and \|delta\| at most 0.994 at every
+corner (sparam bench of the sign-off run, extracted), so the macro is unconditionally
+stable there. The stability bench sweeps the same circuit to 40 GHz (``make plots``, from
+``signoff sim mk/crossings.toml stability``). K falls below 1 above about 31 GHz at the
+slow corners, and mu dips just under 1 (at least 0.9989) between 31 and 34 GHz. The coil
+models have no self-resonance, so that region depends on your real coils and should be
+checked with them.
+
+Enable and power-down
+---------------------
+
+.. image:: enable.png
+   :alt: Enable transient at the four corners
+
+The function bench raises en at 20 ns through 1 kohm and lowers it at 1.32 us, with no
+tone (extracted, ``make plots``). The bias g1 settles within 1 % of its step in 290 ns at
+tt and at most 441 ns (ss_cold), against the specification's 1000 ns. The supply current
+follows g1 and is 5.95 to 6.60 mA when enabled. With en low, the current from the supply
+and the reference is at most 0.057 uA (ss_hot), and supply power enabled is 7.60 mW at
+tt (sign-off run, extracted).
+
+The model's enable is a dead time followed by a first-order rise, fitted so that it
+settles to 1 % exactly when g1 does at the same corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling (ns)
+     - Dead time (ns)
+     - Time constant (ns)
+   * - tt
+     - 289.5
+     - 3.0
+     - 62.2
+   * - ss_hot
+     - 348.5
+     - 4.2
+     - 74.8
+   * - ss_cold
+     - 441.0
+     - 2.4
+     - 95.2
+   * - ff_cold
+     - 230.5
+     - 2.6
+     - 49.5
+
+Layout
+------
+
+.. image:: lna_core_layout.png
+   :alt: Layout of the drawn core
+
+The core measures 178.7 by 147.3 um (26,323 um2) and holds M1 and its replica M3 in one
+row with dummies at both ends, M2, the bias block and the capacitors. It has zero errors
+in the kit's DRC deck and matches its schematic in LVS (``signoff run
+signoff/lna_core.toml``). The picture is drawn from ``build/layout/lna_core.gds`` by
+``make layout-png``. The coils are placed outside the core, on the pins gate, source,
+drain1, source2 and drain2.
+
+Simulating with the model
+-------------------------
+
+``model/lna.sv`` (module ``lna``) is a real-number complex-baseband model for
+chip-level simulation. Its inputs and outputs are the complex envelope (I and Q) around
+the centre of one sub-band, sampled at 4.224 GS/s by the model itself. The input is the
+incident voltage wave at the 50 ohm input (half the EMF of a 50 ohm source), and the
+output is the voltage across the 50 ohm load, both in peak volts, so that a tone of
+envelope amplitude A carries A^2/100 W and the small-signal gain equals S21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Description
+   * - en
+     - input logic
+     - high enables; the output is exactly zero while it is low
+   * - band
+     - input logic [1:0]
+     - sub-band 1, 2 or 3, centred at 3432, 3960 and 4488 MHz
+   * - in_i, in_q
+     - input real
+     - input envelope, peak volts
+   * - out_i, out_q
+     - output real
+     - output envelope, peak volts
+
+Each sample, the model adds input-referred noise (variance 50 k T0 fs (F - 1) on each of
+I and Q, from a seeded generator), applies the cubic y = x (1 - abs(x)^2 / A3^2) with
+A3^2 = 100 ohm x 1 mW x 10^(IIP3/10), delays the result by the sub-band's group delay, and
+multiplies it by the sub-band's gain and phase and by the enable envelope. An X on en or
+a band outside 1 to 3 gives a zero output and an error message.
+
+The parameters of a corner are written by the model bench into ``lna_corner.svh``, one
+``localparam real`` line each. ``make model-params`` keeps the four corners' files in
+``build/model/CORNER/``. Include the file inside your module and pass each value by
+name::
+
+    `include "lna_corner.svh"
+
+    lna #(
+      .GAIN_DB_1(GAIN_DB_1), .GAIN_DB_2(GAIN_DB_2), .GAIN_DB_3(GAIN_DB_3),
+      .PHASE_DEG_1(PHASE_DEG_1), .PHASE_DEG_2(PHASE_DEG_2), .PHASE_DEG_3(PHASE_DEG_3),
+      .DELAY_PS_1(DELAY_PS_1), .DELAY_PS_2(DELAY_PS_2), .DELAY_PS_3(DELAY_PS_3),
+      .NF_DB_1(NF_DB_1), .NF_DB_2(NF_DB_2), .NF_DB_3(NF_DB_3),
+      .IIP3_DBM(IIP3_DBM),
+      .ENABLE_DELAY_NS(ENABLE_DELAY_NS), .ENABLE_TAU_NS(ENABLE_TAU_NS),
+      .SEED(1)
+    ) amplifier (.en(en), .band(band), .in_i(in_i), .in_q(in_q), .out_i(out_i), .out_q(out_q));
+
+Compile with ``iverilog -g2012 -I FOLDER`` (Icarus Verilog 13). The parameters at tt,
+from ``make model-params`` (``signoff sim signoff/lna.toml model``, extracted), are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sub-band
+     - Gain (dB)
+     - Phase (deg)
+     - Group delay (ps)
+     - NF (dB)
+   * - 1 (3432 MHz)
+     - 15.61
+     - 101.3
+     - 197.8
+     - 1.42
+   * - 2 (3960 MHz)
+     - 14.00
+     - 67.8
+     - 157.9
+     - 1.42
+   * - 3 (4488 MHz)
+     - 12.15
+     - 40.4
+     - 131.8
+     - 1.53
+
+Over the corners, the sub-band gains span 11.30 to 16.34 dB and the group delays 130 to
+205 ps. ``make pulse`` runs a band group 1 pulse (Gaussian, 10 dB down at 3168 and
+4752 MHz) through the model sub-band by sub-band, and finds each sub-band's delay within
+0.13 ps of its parameter at every corner (``doc/records/pulse.txt``). The recombined
+pulse is delayed by 163 to 170 ps.
+
+Note these limits of the model. Gain is flat within a sub-band, so the model does not
+show the 1.2 dB tilt of S21 across a sub-band. Its noise is white only within
++-264 MHz of the centre, because the delay interpolator rolls it off outside. The cubic
+is the same for every sub-band, and holds at its peak above abs(x)^2 = A3^2/3.
+
+S-parameter files
+-----------------
+
+``make touchstone`` writes ``build/touchstone/lna_CORNER.s2p`` at the four corners: the
+extracted macro with its coil models between two 50 ohm ports, with no mixer load,
+enabled, on the benches' supply and reference, from 0.1 to 20 GHz in 10 MHz steps.
+Without the 150 fF load, S21 at 4 GHz is 13.79 dB at tt (12.92 to 14.50 dB over the
+corners) and S11 at 4 GHz is -17.6 dB at tt. The files are not committed.

@@ -37,7 +37,8 @@ down. No bias trim is applied.
 
 The core (transistors, resistors and capacitors) is placed between the four coils, which
 are lumped models with a Q of 10 at 4 GHz. Leaf cells are xschem schematics in
-`xschem/`, and the levels above them are SPICE in `netlist/`. The design is described in
+`xschem/`, and the levels above them are SPICE in `netlist/`. The datasheet, written for
+the chip designer who places the macro, is `doc/datasheet.rst`. The design is described in
 `doc/design.rst`, its review in `doc/design_review.rst` and the failures met on the way in
 `doc/failures.rst`.
 
@@ -45,7 +46,9 @@ are lumped models with a Q of 10 at 4 GHz. Leaf cells are xschem schematics in
 
 Figures are from the extracted core (capacitance only) with the coil models attached,
 from one whole run of `signoff run signoff/lna.toml` (`make check`), except where the
-source column says otherwise. The SystemVerilog model does not exist yet.
+source column says otherwise. Model figures come from the SystemVerilog model, whose
+parameters the model bench takes from its own runs of the extracted core at the same
+corner.
 
 | Row | Limit | Typical (tt) | Worst, corner | Source |
 | --- | --- | --- | --- | --- |
@@ -64,7 +67,9 @@ source column says otherwise. The SystemVerilog model does not exist yet.
 | M1 to M3 ratio against the drawn 64 (own row) | at most 5 % | 0.07 % | 3.37 %, ff_cold | extracted |
 | ibias pin voltage (own row) | at most 0.8 V | 0.626 V | 0.713 V, ss_cold | extracted |
 | \|gm1 Zd1\| in the band (own row) | at most 2 | 1.72 | 1.90, ff_cold | extracted |
-| Model S21 at 4 GHz against the transistors | at most 0.5 dB | not built | | |
+| Model S21 at 4 GHz against the transistors | at most 0.5 dB | 0.133 dB | 0.135 dB, ff_cold | model against extracted |
+| Model S21 at 4 GHz (own row) | at least 10 dB | 14.00 dB | 13.14 dB, ss_hot | model |
+| Model testbench checks missed (own row) | at most 0 | 0 | 0 | model |
 | NF at 4 GHz (stretch) | at most 3.5 dB | 1.43 dB | (typical only) | extracted |
 | Power, enabled (stretch) | at most 7 mW | 7.60 mW, missed | (typical only) | extracted |
 | Core area (printed) | | 26,323 um2 (178.7 x 147.3 um) | | layout |
@@ -104,6 +109,19 @@ the kit's DRC deck, an LVS match and the S21 row on the core alone, and
 `signoff/lna.toml` simulates every row on the extracted core. `make layout-png` redraws
 the picture in `doc/lna_core_layout.png`.
 
+## Model
+
+`model/lna.sv` is a real-number complex-baseband model of the macro in SystemVerilog, for
+chip-level simulation. It takes the complex envelope of the input around the centre of
+one of the three 528 MHz sub-bands (3432, 3960 and 4488 MHz) and gives that of the
+output, with each sub-band's gain, phase and group delay, input-referred noise from the
+noise figure, a cubic from IIP3, and the enable's dead time and time constant. The
+`model` bench simulates the extracted core at each corner, writes the model's parameters
+(`lna_corner.svh`), runs the self-checking testbench `model/lna_tb.sv` in Icarus Verilog
+and prints the difference between the model's S21 at 4 GHz and the transistors' as
+`error_db`. `make model-params` keeps the parameter files of the four corners in
+`build/model/`. How to use the model is in the datasheet.
+
 ## Benches
 
 Every bench is a plain ngspice deck in `benches/`. The supply is fed through 0.5 ohm and
@@ -119,15 +137,19 @@ voltage, and en comes through 1 kohm. The load is 50 ohm in parallel with 150 fF
 | function | transient, en pulse with a -30 dBm tone at 4 GHz | gain, its difference from S21, settling, power, disabled current |
 | devices (schematic) | operating point | gm, gm/gds, Cgs, Cgd, Vgs, Vth and Vds - Vdsat of each MOS, Miller capacitance |
 | stability | .sp, 0.1 to 40 GHz | least K and mu, greatest \|delta\| from 1 GHz |
+| model (command) | .sp, .noise at the sub-band centres, a 75 ns two-tone at 3.92 and 4.00 GHz, the enable transient, then the model in Icarus | model gain, group delay and NF per sub-band, IIP3, settling, testbench misses, error_db |
+| model_gain (command) | .sp, then the model's small-signal checks | model S21 at 4 GHz, gain and group delay per sub-band |
+| touchstone | .sp, 0.1 to 20 GHz, two 50 ohm ports and no mixer load | a Touchstone file per corner |
 
 The devices bench reads devices by their schematic names, which extraction renumbers, so
 it runs on the schematic only, from `mk/crossings.toml`, with the stability bench and the
 crossing corners. Those runs stay outside CI.
 
-Three slips are planted in copies of the project by `signoff run` and must each fail a
-check: Ls typed ten times too large (`tests/faults/ls_tenfold.patch`, the s11 row), the
-supply bypass left out of schematic and layout (`tests/faults/no_supply_bypass.patch`, the
-s21 row), and the cuts to Ccas's top plate left out of the layout
+Four slips are planted in copies of the project by `signoff run` and must each fail a
+check: Ls typed ten times too large (`tests/faults/ls_tenfold.patch`, the s11 row), Li
+typed ten times too large (`tests/faults/li_tenfold.patch`, the model_s21 row, through the
+model's parameters), the supply bypass left out of schematic and layout
+(`tests/faults/no_supply_bypass.patch`, the s21 row), and the cuts to Ccas's top plate left out of the layout
 (`tests/faults/layout_open_ccas.patch`, LVS of lna_core).
 
 The RF figures are computed by the `rfmeasure` package (scikit-rf for K and |delta|), which
@@ -145,6 +167,13 @@ the benches' post scripts call. Its tests are in `tests/`.
 | `make mismatch` | the sparam bench over 20 mismatch seeds at tt, with the spread of S21, S11 and supply current |
 | `make rc` | S21, S11 and NF on an RC extraction beside the C-only one, and the wiring resistance of M1's and M2's paths |
 | `make stability` | K, mu and \|delta\| from 0.1 to 40 GHz at the four corners |
+| `make model-params` | the model bench at the four corners, keeping each `lna_corner.svh` in `build/model/` |
+| `make p1db` | the model's output power against input power at 4 GHz to 1 dB compression, recorded in `doc/records/p1db.txt` (runs `make model-params` first when `build/model/` lacks a corner) |
+| `make pulse` | a band group 1 pulse through the model, sub-band by sub-band, recorded in `doc/records/pulse.txt` |
+| `make plots` | the benches behind the datasheet's plots, then the plots in `doc/` (installs matplotlib) |
+| `make redraw-plots` | the plots again from the runs in `build/plots/` |
+| `make touchstone` | `build/touchstone/lna_CORNER.s2p` at the four corners |
+| `make datasheet-table` | the datasheet's table of figures from the last `make check` |
 
 The table that `make` prints names each figure as bench.figure, in these units: `_db` in
 dB, `_dbm` in dBm, `_ghz` in GHz, `_ma` and `_ua` in mA and uA, `_mw` in mW, `_ns` in ns,
@@ -155,12 +184,13 @@ unit. The `share_*_pct` figures are each contributor group's part of the output 
 
 ## Set-up
 
-You need ngspice 45, xschem, Magic, netgen and KLayout with its Python module (the
-`klayout` package), the IHP SG13G2 PDK, Python 3 with scikit-rf, NumPy, SciPy and pytest,
-and `signoff`, the sign-off command installed on the machine. Set `PDK_ROOT` to the folder
-that holds `ihp-sg13g2`; the make files stop with a message when it does not. xschem needs
-a `.xschem` folder in `HOME`, which the make files create. `.ci/run` installs the Python
-packages and runs `make check`.
+You need ngspice 45, xschem, Magic, netgen, Icarus Verilog 13 and KLayout with its Python
+module (the `klayout` package), the IHP SG13G2 PDK, Python 3 with scikit-rf, NumPy, SciPy
+and pytest, and `signoff`, the sign-off command installed on the machine. Set `PDK_ROOT`
+to the folder that holds `ihp-sg13g2`; the make files stop with a message when it does
+not. xschem needs a `.xschem` folder in `HOME`, which the make files create. `make plots`
+installs matplotlib for its plots. `.ci/run` installs the Python packages and runs
+`make check`.
 
 ## Sign-off
 

@@ -20,7 +20,7 @@ from rfmeasure.wrdata import read_table  # noqa: E402
 
 GENERATOR = "benches/model.py"
 PARAMETER_FILE = "lna_corner.svh"
-MODEL_SOURCES = [ROOT / "model" / "lna.sv", ROOT / "model" / "lna_tb.sv"]
+MODEL_SOURCES = [ROOT / "model" / "lna.sv", ROOT / "model" / "lna_corner.sv", ROOT / "model" / "lna_tb.sv"]
 
 SPICE_TIMEOUT = 900
 TESTBENCH_TIMEOUT = 600

@@ -345,22 +345,17 @@ a band outside 1 to 3 gives a zero output and an error message.
 
 The parameters of a corner are written by the model bench into ``lna_corner.svh``, one
 ``localparam real`` line each. ``make model-params`` keeps the four corners' files in
-``build/model/CORNER/``. Include the file inside your module and pass each value by
-name::
+``build/model/CORNER/``. The wrapper ``model/lna_corner.sv`` (module ``lna_corner``)
+includes that file and passes every value to the model, so you instantiate it with the
+same ports::
 
-    `include "lna_corner.svh"
+    lna_corner #(.SEED(1)) amplifier (
+      .en(en), .band(band), .in_i(in_i), .in_q(in_q), .out_i(out_i), .out_q(out_q)
+    );
 
-    lna #(
-      .GAIN_DB_1(GAIN_DB_1), .GAIN_DB_2(GAIN_DB_2), .GAIN_DB_3(GAIN_DB_3),
-      .PHASE_DEG_1(PHASE_DEG_1), .PHASE_DEG_2(PHASE_DEG_2), .PHASE_DEG_3(PHASE_DEG_3),
-      .DELAY_PS_1(DELAY_PS_1), .DELAY_PS_2(DELAY_PS_2), .DELAY_PS_3(DELAY_PS_3),
-      .NF_DB_1(NF_DB_1), .NF_DB_2(NF_DB_2), .NF_DB_3(NF_DB_3),
-      .IIP3_DBM(IIP3_DBM),
-      .ENABLE_DELAY_NS(ENABLE_DELAY_NS), .ENABLE_TAU_NS(ENABLE_TAU_NS),
-      .SEED(1)
-    ) amplifier (.en(en), .band(band), .in_i(in_i), .in_q(in_q), .out_i(out_i), .out_q(out_q));
-
-Compile with ``iverilog -g2012 -I FOLDER`` (Icarus Verilog 13). The parameters at tt,
+Compile ``model/lna.sv`` and ``model/lna_corner.sv`` with ``iverilog -g2012 -I FOLDER``
+(Icarus Verilog 13), where FOLDER holds the corner's ``lna_corner.svh``. If you keep the
+parameters elsewhere, instantiate ``lna`` and pass them by name. The parameters at tt,
 from ``make model-params`` (``signoff sim signoff/lna.toml model``, extracted), are:
 
 .. list-table::

@@ -28,23 +28,8 @@ module p1db_tb;
   real out_i;
   real out_q;
 
-  lna #(
+  lna_corner #(
     .SAMPLE_RATE_HZ(SAMPLE_RATE_HZ),
-    .GAIN_DB_1(GAIN_DB_1),
-    .GAIN_DB_2(GAIN_DB_2),
-    .GAIN_DB_3(GAIN_DB_3),
-    .PHASE_DEG_1(PHASE_DEG_1),
-    .PHASE_DEG_2(PHASE_DEG_2),
-    .PHASE_DEG_3(PHASE_DEG_3),
-    .DELAY_PS_1(DELAY_PS_1),
-    .DELAY_PS_2(DELAY_PS_2),
-    .DELAY_PS_3(DELAY_PS_3),
-    .NF_DB_1(NF_DB_1),
-    .NF_DB_2(NF_DB_2),
-    .NF_DB_3(NF_DB_3),
-    .IIP3_DBM(IIP3_DBM),
-    .ENABLE_DELAY_NS(ENABLE_DELAY_NS),
-    .ENABLE_TAU_NS(ENABLE_TAU_NS),
     .SEED(SEED)
   ) dut (
     .en(en),

@@ -117,6 +117,28 @@ def operating_point(time, values):
     return float(values[0])
 
 
+def settling(time, bias, rise, end, enabled_bias):
+    """Bias before the rise, and the time from the rise to the last sample outside
+    SETTLE_SHARE of the step, which must leave HOLD settled before end."""
+    ahead = bias[(time >= rise - BEFORE_SPAN) & (time < rise)]
+    if ahead.size == 0:
+        raise MeasurementError(f"the run holds no sample in the {BEFORE_SPAN * 1e9:g} ns before the enable rises")
+    before = float(np.mean(ahead))
+    if abs(enabled_bias - before) < LEAST_STEP:
+        raise MeasurementError(
+            f"the bias moves {1e3 * abs(enabled_bias - before):.3g} mV when the enable rises, "
+            f"less than {LEAST_STEP * 1e3:g} mV")
+    band = SETTLE_SHARE * abs(enabled_bias - before)
+    on = (time >= rise) & (time < end)
+    outside = np.flatnonzero(on & (np.abs(bias - enabled_bias) > band))
+    settle = float(time[outside[-1]] - rise) if outside.size else 0.0
+    if end - rise - settle < HOLD:
+        raise MeasurementError(
+            f"the bias is not within {SETTLE_SHARE:.0%} of its step of the enabled "
+            f"{enabled_bias:.4g} V for the last {HOLD * 1e9:g} ns before the enable falls or the run ends")
+    return before, settle
+
+
 def measure(time, columns, supply, enabled_bias):
     """Settling, power and off current of one enable pulse.
 
@@ -129,22 +151,7 @@ def measure(time, columns, supply, enabled_bias):
     bias = columns["bias"]
 
     # Bias settling against the enabled operating point
-    ahead = bias[(time >= rise - BEFORE_SPAN) & (time < rise)]
-    if ahead.size == 0:
-        raise MeasurementError(f"the run holds no sample in the {BEFORE_SPAN * 1e9:g} ns before the enable rises")
-    before = float(np.mean(ahead))
-    if abs(enabled_bias - before) < LEAST_STEP:
-        raise MeasurementError(
-            f"the bias moves {1e3 * abs(enabled_bias - before):.3g} mV when the enable rises, "
-            f"less than {LEAST_STEP * 1e3:g} mV")
-    band = SETTLE_SHARE * abs(enabled_bias - before)
-    on = (time >= rise) & (time < fall)
-    outside = np.flatnonzero(on & (np.abs(bias - enabled_bias) > band))
-    settle = float(time[outside[-1]] - rise) if outside.size else 0.0
-    if fall - rise - settle < HOLD:
-        raise MeasurementError(
-            f"the bias is not within {SETTLE_SHARE:.0%} of its step of the enabled "
-            f"{enabled_bias:.4g} V for the last {HOLD * 1e9:g} ns before the enable falls")
+    before, settle = settling(time, bias, rise, fall, enabled_bias)
 
     # Power from the supply and the reference, enabled and settled
     held = (time >= fall - GUARD - HOLD) & (time < fall - GUARD)

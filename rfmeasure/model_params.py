@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from rfmeasure import MeasurementError
-from rfmeasure.enable import BEFORE_SPAN, HOLD, LEAST_STEP, SETTLE_SHARE
+from rfmeasure.enable import settling
 from rfmeasure.grid import EDGE_TOLERANCE, check_grid, interpolate_at
 
 # Sub-band centres of band group 1
@@ -121,24 +121,10 @@ def enable_timing(time, enable, bias, supply, enabled_bias):
         raise MeasurementError("the enable must start low and rise once to the supply")
     rise = float(time[rising[0] + 1])
 
-    # Take the bias step
-    ahead = bias[(time >= rise - BEFORE_SPAN) & (time < rise)]
-    if ahead.size == 0:
-        raise MeasurementError(f"the run holds no sample in the {BEFORE_SPAN * 1e9:g} ns before the enable rises")
-    before = float(np.mean(ahead))
+    # Settle as the function bench does, to 1 % of the step
+    before, settle = settling(time, bias, rise, float(time[-1]), enabled_bias)
     step = enabled_bias - before
-    if abs(step) < LEAST_STEP:
-        raise MeasurementError(f"the bias moves {1e3 * abs(step):.3g} mV when the enable rises, "
-                               f"less than {LEAST_STEP * 1e3:g} mV")
-
-    # Settling to 1 % of the step
     after = time >= rise
-    outside = np.flatnonzero(after & (np.abs(bias - enabled_bias) > SETTLE_SHARE * abs(step)))
-    settle = float(time[outside[-1]] - rise) if outside.size else 0.0
-    if time[-1] - rise - settle < HOLD:
-        raise MeasurementError(
-            f"the bias is not within {SETTLE_SHARE:.0%} of its step of the enabled {enabled_bias:.4g} V "
-            f"for the last {HOLD * 1e9:g} ns of the run")
 
     # First pass of half the step, interpolated
     progress = (bias - before) / step

@@ -12,6 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "lna.sv"
+CORNER_WRAPPER = ROOT / "model" / "lna_corner.sv"
 P1DB_BENCH = ROOT / "model" / "p1db_tb.sv"
 PULSE_BENCH = ROOT / "model" / "pulse_tb.sv"
 
@@ -89,7 +90,7 @@ def build(work, parameters, bench):
     work.mkdir(parents=True, exist_ok=True)
     shutil.copy(parameters, work / "lna_corner.svh")
     program = work / f"{bench.stem}.vvp"
-    run(["iverilog", "-g2012", "-I", str(work), "-o", str(program), str(MODEL), str(bench)], ROOT)
+    run(["iverilog", "-g2012", "-I", str(work), "-o", str(program), str(MODEL), str(CORNER_WRAPPER), str(bench)], ROOT)
     return program
 
 

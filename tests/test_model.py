@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 MODEL = ROOT / "model" / "lna.sv"
 TESTBENCH = ROOT / "model" / "lna_tb.sv"
+CORNER_WRAPPER = ROOT / "model" / "lna_corner.sv"
 TYPICAL = CASES / "lna_corner_typical.svh"
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -43,7 +44,7 @@ def read_parameters(path):
             if match}
 
 
-def compile_bench(folder, parameters, model=MODEL, sources=(TESTBENCH,)):
+def compile_bench(folder, parameters, model=MODEL, sources=(CORNER_WRAPPER, TESTBENCH)):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(parameters, folder / "lna_corner.svh")
     program = folder / "lna_tb.vvp"

@@ -120,7 +120,8 @@ noise figure, a cubic from IIP3, and the enable's dead time and time constant. T
 (`lna_corner.svh`), runs the self-checking testbench `model/lna_tb.sv` in Icarus Verilog
 and prints the difference between the model's S21 at 4 GHz and the transistors' as
 `error_db`. `make model-params` keeps the parameter files of the four corners in
-`build/model/`. How to use the model is in the datasheet.
+`build/model/`, and `model/lna_corner.sv` instantiates the model with the file of one
+corner. How to use the model is in the datasheet.
 
 ## Benches
 

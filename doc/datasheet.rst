@@ -101,12 +101,18 @@ Operating conditions
      - Lg 4.26 nH, Ls 0.49 nH, Li 0.38 nH and Lout 5.98 nH, each with a Q of 10 at 4 GHz
    * - Antenna port
      - your 80 um pad (40 fF assumed) and the kit's diodevdd_2kv and diodevss_2kv ahead of Lg
+   * - Supply lead
+     - 0.5 ohm and 3 nH from the supply to vdd, the condition under which every figure
+       holds; a longer lead lowers K below 1 (see Stability)
+   * - Ground return
+     - vss joined to the antenna's and the load's ground with no inductance between them,
+       as in every figure; inductance in that return adds to Ls, carries the supply
+       current and fails S11 and K
 
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and
 ff_cold (1.32 V, -40 C), with worst-case resistors and capacitors at the slow corners
-and best-case ones at the fast corner. Every bench feeds the supply through 0.5 ohm and
-3 nH of lead, and the reference from a 1:1 PMOS mirror on its own source at the supply
-voltage.
+and best-case ones at the fast corner. Every bench feeds the reference from a 1:1 PMOS
+mirror on its own source at the supply voltage.
 
 Figures
 -------
@@ -177,10 +183,15 @@ IIP3 is -4.97 dBm at tt, from the twotone bench (extracted, tones at 3.995 and 4
 -35 and -30 dBm per tone, the lesser of the two sidebands' intercepts through the -35 dBm
 points).
 
-The 1 dB compression point comes from the model, whose cubic follows the IIP3 that the
-model bench measures at each corner (``make p1db``, recorded in ``doc/records/p1db.txt``).
 The model's input P1dB at 4 GHz is -14.96 dBm at tt and -16.01 dBm at its lowest
-(ss_cold), from the model and not from the transistors.
+(ss_cold), from its cubic, which follows the IIP3 that the model bench measures at each
+corner (``make p1db``, recorded in ``doc/records/p1db.txt``). It is not the macro's P1dB:
+the transistors compress at a lower input than that cubic, because drain2 swings about
+vdd on Lout, and no bench runs the transistors in compression, so no P1dB of the macro
+is given.
+
+No largest input is rated. Before the gain is 1 dB compressed, drain2's swing takes M2
+past the kit's 1.6 V device ratings (VGS_MAX and VDS_MAX of the LV MOS model card).
 
 Stability
 ---------
@@ -190,10 +201,13 @@ Stability
 
 From 0.1 to 12 GHz, Rollett's K is at least 1.30 and \|delta\| at most 0.994 at
 every corner (sparam bench of the sign-off run, extracted), so the macro is
-unconditionally stable there. The stability bench sweeps the same circuit to 40 GHz
+unconditionally stable there with the supply lead and ground return of Operating
+conditions. The stability bench sweeps the same circuit to 40 GHz
 (``make stability``, doc/records/stability.txt), where K and mu stay above 1 at every
-corner with the RF device model, the pad and the ESD pair. The coil models have no
-self-resonance, so check the region above 12 GHz with your real coils.
+corner with the RF device model, the pad and the ESD pair. K is least at 0.54 to
+0.60 GHz over the corners, where the supply lead resonates with the on-chip bypass, and a
+longer lead lowers K below 1 near its resonance. The coil models have no self-resonance,
+so check the region above 12 GHz with your real coils.
 
 Enable and power-down
 ---------------------
@@ -203,8 +217,11 @@ Enable and power-down
 
 The function bench raises en at 20 ns through 1 kohm and lowers it at 1.32 us. The bias g1
 settles within 1 % of its step in 284 ns at tt and at most 422 ns, against the
-specification's 1000 ns. With en low, the current from the supply and the reference is at
-most 0.048 uA, and supply power enabled is 7.55 mW at tt (sign-off run, extracted).
+specification's 1000 ns. Supply power enabled is 7.55 mW at tt, and with en low the
+current from the supply and the reference is at most 0.048 uA at the four corners
+(sign-off run, extracted). That current is the transistors' leakage below threshold, and
+it exceeds 0.048 uA at 85 C with typical or fast transistors, which none of the four
+corners has.
 
 The model's enable is a dead time followed by a first-order rise, fitted by the model bench
 so that it settles to 1 % exactly when g1 does at the same corner.
@@ -312,7 +329,10 @@ parameter (``doc/records/pulse.txt``).
 Note these limits of the model. Gain is flat within a sub-band, so the model does not
 show the tilt of S21 across a sub-band. Its noise is white only within
 +-264 MHz of the centre, because the delay interpolator rolls it off outside. The cubic
-is the same for every sub-band, and holds at its peak above abs(x)^2 = A3^2/3.
+is the same for every sub-band, and holds at its peak above abs(x)^2 = A3^2/3. The
+transistors compress at a lower input than the cubic, so the model's P1dB is not the
+macro's, and the model takes any input, while the macro rates no largest input (see
+Linearity).
 
 S-parameter files
 -----------------

@@ -308,3 +308,9 @@ names.
      - minor
      - As D5.
      - row replica_cascode at ff_cold
+   * - D12
+     - Four datasheet statements held only under the benches' conditions: disabled
+       current, compression, supply lead, ground return.
+     - minor
+     - The datasheet states each condition and what fails outside it.
+     - doc/datasheet.rst

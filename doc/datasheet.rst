@@ -230,7 +230,7 @@ ESD
 ---
 
 The antenna port carries the kit's 2 kV ESD pair, but the macro as a whole does not hold a
-2 kV human-body-model zap into rfin. ``make hbm`` (doc/records/hbm.txt) puts |Vgs1| at
+2 kV human-body-model zap into rfin. ``make hbm`` (doc/records/hbm.txt) puts \|Vgs1\| at
 20.8 V against the kit's 1.6 V limit, because Cin passes the pad's step to M1's gate. The HBM
 class of the macro is therefore below 2 kV and is not yet established. Treat rfin as
 ESD-sensitive until a gate clamp or a DC shunt coil is fitted.

@@ -103,7 +103,7 @@ Operating conditions
      - your 80 um pad (40 fF assumed) and the kit's diodevdd_2kv and diodevss_2kv ahead of Lg
    * - Supply lead
      - 0.5 ohm and 3 nH from the supply to vdd, the condition under which every figure
-       holds; a longer lead lowers K below 1 (see Stability)
+       holds (a longer lead: see Stability)
    * - Ground return
      - vss joined to the antenna's and the load's ground with no inductance between them,
        as in every figure; inductance in that return adds to Ls, carries the supply

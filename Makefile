@@ -20,13 +20,15 @@ include mk/margins.mk
 
 all: typical
 
-# run every bench at the typical corner
+# run every bench at the typical corner, then print the figures and the missed rows;
+# signoff sim exits 1 on a missed row too, so the table script tells a miss from a
+# failed run, and only a failed run fails the target
 typical: netlists layout extracted
-	@mkdir -p build/typical
+	@rm -rf build/typical && mkdir -p build/typical
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench, typical corner"; \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt > build/typical/$$bench.log 2>&1 \
-	    || { tail -20 build/typical/$$bench.log; exit 1; }; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt > build/typical/$$bench.log 2>&1; \
+	  echo $$? > build/typical/$$bench.status; \
 	done
 	@$(PYTHON) scripts/typical_table.py build/typical $(BENCHES)
 

@@ -300,3 +300,11 @@ non-quasi-static charge adds nodes to every device, the function bench ran for m
 30 minutes at ss_cold and hit signoff's time-out, against under a minute before. The RF
 netlist step now joins identical fingers on the same nets with the kit device's m, which
 gives the same small-signal figures, and the function bench takes about 2 minutes a corner.
+
+Main command stopped on a missed row
+------------------------------------
+
+``make`` stopped at the op bench at tt and printed no table, because signoff sim exits 1 on a
+missed row (miller, listed in signoff/pending) as it does on a failed run, and CI ran only
+``make check``, so nothing showed it. ``make`` now keeps each bench's exit status, prints the
+figures and the missed rows, and fails only for a failed run; CI runs it before ``make check``.

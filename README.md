@@ -181,7 +181,7 @@ the benches' post scripts call. Its tests are in `tests/`.
 
 | Command | What it does |
 | --- | --- |
-| `make` | netlists the leaf cells, builds the layout and runs every bench at tt, ending with a table of the figures |
+| `make` | netlists the leaf cells, builds the layout and runs every bench at tt, ending with a table of the figures and a list of the rows missed at tt; it fails only when a run fails |
 | `make check` | the test command: the pytest tests, `signoff run` on `signoff/lna.toml` and `signoff/lna_core.toml`, then the pending list |
 | `make op` | the op bench on the extracted core and the devices bench on the schematic, at tt |
 | `make layout` | the core's GDS in `build/layout/` |
@@ -219,7 +219,7 @@ and pytest, and `signoff`, the sign-off command installed on the machine. Set `P
 to the folder that holds `ihp-sg13g2`; the make files stop with a message when it does
 not. xschem needs a `.xschem` folder in `HOME`, which the make files create. `make plots`
 installs matplotlib for its plots. `.ci/run` installs the Python packages and runs
-`make check`.
+`make`, then `make check`.
 
 ## Sign-off
 
